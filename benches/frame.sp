@@ -1,0 +1,10 @@
+Slice frame conversion
+
+.include cells/slice.spice
+.include benches/include/sequencer.spice
+
+* start 32 clocks in, 2 us after power-down release
+.param nstart = 32
+.param tpdrel = 100n
+.include benches/include/frame_body.spice
+.end

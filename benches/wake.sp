@@ -1,0 +1,12 @@
+Slice wake-up conversion
+
+.include cells/slice.spice
+.include benches/include/sequencer.spice
+
+* +0.3 V frame that starts 2 us after power-down release
+.param diff = 0.3
+.param common = 0
+.param nstart = 32
+.param tpdrel = {nstart*67.5676n - 2u}
+.include benches/include/frame_body.spice
+.end

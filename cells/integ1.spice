@@ -1,0 +1,64 @@
+* First integrator network
+.subckt integ1 VDDA VSSA INP INN REFP REFN VCMO VCMI SUMP SUMN OUTP OUTN
++ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B
+
+* straight premodulator, F window
+xsfpn BOTP SF INP VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ 1.5 pF settles in phi1 behind 1 kohm
+xsfpp BOTP SFB INP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xsfnn BOTN SF INN VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xsfnp BOTN SFB INN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+
+* crossed premodulator, S window
+xsspn BOTP SS INN VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ same as straight, so F and S see one switch
+xsspp BOTP SSB INN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xssnn BOTN SS INP VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xssnp BOTN SSB INP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+
+* zero sample, P window
+xszpn BOTP SZ VCMO VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ both plates to one node, no differential error
+xszpp BOTP SZB VCMO VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xsznn BOTN SZ VCMO VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xsznp BOTN SZB VCMO VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+
+* reference DAC, Y high
+xdpp BOTP DPB REFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4  $ REFP at 0.9 V needs only a PMOS
+xdpn BOTN DP REFN VSSA sg13_lv_nmos w=10u l=0.13u ng=2   $ REFN at 0.3 V needs only an NMOS
+
+* reference DAC, Y low
+xdnp BOTP DN REFN VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xdnn BOTN DNB REFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+
+* sampling capacitors
+xcsp TOPP BOTP cap_cmim w=31.62u l=31.62u  $ Cs 1.5 pF, kT/C and Cs/Ci = 1/3
+xcsn TOPN BOTN cap_cmim w=31.62u l=31.62u
+xcbp BOTP VSSA cparasitic c=60f  $ bottom plate and wire estimate
+xcbn BOTN VSSA cparasitic c=60f
+
+* top plate to VCMI in phi1
+xt1p TOPP T1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ opens first, bottom-plate sampling
+xt1n TOPN T1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+
+* top plate to summing node in phi2
+xt2p TOPP T2 SUMP VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ node near 0.3 V, NMOS alone is strong
+xt2n TOPN T2 SUMN VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xctp TOPP VSSA cparasitic c=15f  $ wire estimate
+xctn TOPN VSSA cparasitic c=15f
+
+* integrating capacitors
+xcip SUMP OUTP cap_cmim w=54.77u l=54.77u  $ Ci 4.5 pF, b = 1/3
+xcin SUMN OUTN cap_cmim w=54.77u l=54.77u
+xcop OUTP VSSA cparasitic c=150f  $ Ci bottom plate and wire estimate
+xcon OUTN VSSA cparasitic c=150f
+xcsmp SUMP VSSA cparasitic c=20f  $ wire estimate
+xcsmn SUMN VSSA cparasitic c=20f
+
+* reset, outputs to VCMO and summing nodes to VCMI
+xropn OUTP R1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u
+xropp OUTP R1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xronn OUTN R1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u
+xronp OUTN R1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xrsn OUTP R1 OUTN VSSA sg13_lv_nmos w=4u l=0.13u  $ shorts the outputs, no differential charge left
+xrsp OUTP R1B OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xrip SUMP R1 VCMI VSSA sg13_lv_nmos w=4u l=0.13u
+xrin SUMN R1 VCMI VSSA sg13_lv_nmos w=4u l=0.13u
+.ends integ1

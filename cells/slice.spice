@@ -1,0 +1,30 @@
+* Converter slice
+.subckt slice VDDA VSSA VDDD VSSD INP INN REFP REFN CLK PD CLKEN RST1 RST23 FWIN SWIN PWIN Y
+
+* bias and clocks
+xbias VDDA VSSA PDA PDAB VCMO VCMI VCMC IB1 IB2 IB3 bias
+xclock VDDD VSSD CLK CLKEN P1 P1D P2 P2D clockgen
+xdrive VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD
++ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B
++ U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B
++ C1 C1B C1D C1DB C2 C2B LAT PDA PDAB drivers
+
+* first integrator
+xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI S1P S1N V1P V1N
++ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B integ1
+xota1 VDDA VSSA S1N S1P V1P V1N IB1 VCMO C1 C1B C2 C2B R1 R1B PDA PDAB ota1
+
+* second integrator
+xinteg2 VDDA VSSA V1P V1N VCMO VCMI S2P S2N V2P V2N
++ U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B integ2
+xota2 VDDA VSSA S2N S2P V2P V2N IB2 VCMO C1 C1B C2 C2B R23 R23B PDA PDAB ota2
+
+* third integrator
+xinteg3 VDDA VSSA V2P V2N VCMO VCMI S3P S3N V3P V3N
++ U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B integ3
+xota3 VDDA VSSA S3N S3P V3P V3N IB3 VCMO C1 C1B C2 C2B R23 R23B PDA PDAB ota2
+
+* summer and quantizer
+xsummer VDDA VSSA V1P V1N V2P V2N V3P V3N VCMO VCMC QP QN C1D C1DB C2 C2B summer
+xcomp VDDA VSSA QP QN LAT Y YB comparator
+.ends slice

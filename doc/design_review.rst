@@ -1,0 +1,120 @@
+Design review
+=============
+
+The slice plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through the plan by hand, and each finding below was checked against the loop
+equations before the plan was changed. A second reading of the plan added the last two rows. The
+right-hand column names the test or run that now covers each row. Where that test is not built yet,
+the row says so and the part stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - In P the premodulator is off. If the sampling capacitors' bottom plates float in phi1, each
+       phi2 transfers the change of the DAC level, b Vref (s[n] - s[n-1]), instead of b Vref s[n].
+       With VF = VS and a residue of +0.1 V, V1 can never fall and the decode is meaningless.
+     - serious
+     - Both bottom plates go to VCMO in phi1 of every P clock (switches SZ in the first integrator),
+       a true zero sample.
+     - ``offset`` and ``reset_level`` rows at tt, ``conversion`` row at every corner (frame bench).
+   * - 2
+     - A reset switch across Ci alone pulls the summing nodes to VCMO. Charge sharing brings them
+       back by only a quarter per clock, so at 1.08 V and -40 C the PMOS input pair starves for the
+       first F transfers and loses 5 to 15 mV of decoded charge.
+     - serious
+     - The reset ties the outputs to VCMO and the summing nodes to VCMI and releases one clock
+       (settle) before the first sample. Integrators 2 and 3 are held the same way.
+     - ``conversion`` row at ss_cold. The frame bench prints the summing-node common mode at the
+       first F transfer (``sum_cm_mv``).
+   * - 3
+     - A code of round(D 2^14 / 435120) clips at +-0.3 V, so an outward error at the test points is
+       invisible, and VF - VS = 0.6 V (legal) saturates.
+     - serious
+     - DOUT = round(D 8192 / 435120), full scale +-0.6 V, one LSB 73.24 uV. Every bench judges the
+       unclipped value Vref D / 435120.
+     - Decoder tests at +-0.31 V and +-0.6 V show the unclipped value and the DOUT clip apart.
+       ``gain_error``, ``conversion`` and ``wake_up`` rows judge the unclipped value.
+   * - 4
+     - With switched-capacitor CMFB, the CMFB control node and the summing nodes see only
+       capacitors and gates, so a plain .op sets them by leakage and the stability, gain and noise
+       rows read an arbitrary point.
+     - serious
+     - Such nodes take their level from a settled clocked transient. A bench-only 1 Tohm resistor
+       holds it for .op, .ac and .noise, and the bench prints the distance of its .op from the
+       transient.
+     - ``ota1_dc``, ``loop`` and ``noise`` benches print ``op_distance_mv``.
+   * - 5
+     - VCMO fixed at 0.6 V leaves too little headroom at 1.08 V for OTA1's PMOS stack at the +0.2 V
+       output peak. The swing gain falls by about 20 dB.
+     - serious
+     - VCMO = VDDA/2 from an rppd divider, every stack keeps 0.1 V above its Vdsat.
+     - ``ota1_gain_swing`` row at ss_cold with 30 mismatch samples. ``ota1_dc`` prints the smallest
+       Vds - Vdsat margin at +-0.2 V (``headroom_mv``).
+   * - 6
+     - About 450 PSP devices and several hundred time points a clock give 11 to 21 minutes a frame.
+       Sixteen frame-length runs and a gain deck with two frames in series can pass the run limit.
+     - serious
+     - A 20-clock run of the whole slice is timed before the bench list is fixed. The gain bench runs
+       its two frames as two processes side by side, and every frame-length bench sets ``minutes``.
+     - The 20-clock timing runs and the run table in the README.
+   * - 7
+     - OTA1's offset and flicker noise enter every transfer with a DC weight of
+       (80 + 48.7)/40 = 3.22. A systematic 1.6 mV decodes to 5.2 mV.
+     - moderate
+     - Offset is budgeted as 3.22 Vos with Vos under 1 mV, and the OTA1 input pair is sized for
+       flicker noise.
+     - ``offset`` row. ``noise`` row (from 1 Hz through the frame weighting).
+   * - 8
+     - REFP and REFN each carry Cs 0.3 V 14.8 MHz = 6.7 uA. The droop 2 I R is 2.2 % per kohm of
+       source, so a 1 kohm reference fails the gain row.
+     - moderate
+     - The reference source has at most 50 ohm per pin. Benches use 20 ohm.
+     - ``gain_error`` row.
+   * - 9
+     - OTA1's phi2 load is 1.85 pF, not 1.6 pF, and gm falls at ss_hot, so GBW is about 67 MHz.
+     - moderate
+     - OTA1 at 250 uA and a GBW budget of 70 MHz at ss_hot on 1.85 pF.
+     - ``integ1_phase_margin`` row, ``conversion`` row at ss_hot.
+   * - 10
+     - c1 = c2 = 1/2 needs a3/a1 below the 40 fF floor of the summer, and the nearest buildable set
+       is stable only for a narrow range of quantizer gain, while P starts from the largest residue.
+     - moderate
+     - c1 and c2 near 0.35. The coefficients come from an ideal-loop search that starts P from the
+       worst residue with +-20 mV of comparator offset.
+     - The ideal-loop script and the decoder's known bitstreams (``tests/test_decoder.py``).
+   * - 11
+     - After power-down the CMFB capacitors can sit 0.9 V from their operating level and need more
+       refresh clocks than the wake-up time leaves.
+     - moderate
+     - Power-down clamps keep every CMFB capacitor near its operating voltage, and the reset presets
+       the CMFB control nodes.
+     - ``wake_up`` row at every corner.
+   * - 12
+     - The decimator's DOUT is never compared with a transistor frame. If the decimator takes Y one
+       clock late, the F count starts with a stale decision and every later bit moves by one place,
+       an error of about 15 mV that every bench misses because the benches decode the recorded Y in
+       Python.
+     - serious
+     - Y of clock n is decided at the fall of phi1 and captured, with BITVALID, at the rising CLK
+       edge that starts clock n + 1. The decimator must take Y at that edge, run through d_cosim in
+       the frame bench, and fail the bench unless DOUT equals the decoder's value after rounding and
+       clipping.
+     - Not built yet: the decimator is on the pending list with this rule. The capture edge is fixed
+       in the sequencer and in ``model/capture.py``, whose tests catch a capture on the wrong edge.
+   * - 13
+     - The wake-up row can pass on the schematic first integrator, although the specification wants
+       it with the first integrator extracted, and no configuration checks that layout's DRC and
+       LVS.
+     - serious
+     - The drawn first integrator gets a configuration of kind analog with DRC, LVS and extraction,
+       and the wake bench loads that extracted netlist at every corner and fails when it is missing
+       or stale.
+     - Not built yet: the first-integrator layout is on the pending list, and the ``wake_up`` row
+       stays pending while it runs on the schematic.
