@@ -6,5 +6,6 @@ Slice frame conversion
 * start 32 clocks in, 2 us after power-down release
 .param nstart = 32
 .param tpdrel = 100n
+.param tend = {(nstart + 242) * 67.5676n}
 .include benches/include/frame_body.spice
 .end

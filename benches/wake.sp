@@ -8,5 +8,6 @@ Slice wake-up conversion
 .param common = 0
 .param nstart = 32
 .param tpdrel = {nstart*67.5676n - 2u}
+.param tend = {(nstart + 242) * 67.5676n}
 .include benches/include/frame_body.spice
 .end

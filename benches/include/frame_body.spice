@@ -6,7 +6,6 @@
 .param vf = {common + diff/2}
 .param vs = {common - diff/2}
 .param tswap = {(nstart + 3 + 40 + gapclocks/2) * tclk}
-.param tend = {(nstart + 234 + gapclocks) * tclk}
 
 * supplies
 vdda vdda_in 0 {vdd}
