@@ -32,19 +32,19 @@ def project_text(relative):
 def write_deck(folder, diff):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
+    deck = project_text("benches/frame.sp").splitlines()[1:]
+    for include in ("cells/slice.spice", "benches/include/sequencer.spice", "benches/include/frame_body.spice"):
+        line = f".include {include}"
+        if line not in deck:
+            raise BenchError(f"benches/frame.sp no longer includes {include}")
+        deck[deck.index(line)] = project_text(include)
     lines = [
         f"Gain frame at {diff:+.1f} V",
         f".include {header}",
         f".include {netlist}",
-        project_text("cells/slice.spice"),
-        project_text("benches/include/sequencer.spice"),
         f".param diff = {diff}",
         ".param common = 0",
-        ".param nstart = 32",
-        ".param tpdrel = 100n",
-        project_text("benches/include/frame_body.spice"),
-        ".end",
-    ]
+    ] + deck
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "frame.sp")
     with open(path, "w") as stream:

@@ -3,15 +3,12 @@
 * clock and frame timing
 .param tclk = 67.5676n
 .param gapclocks = 8
-.param vf = {common + diff/2}
-.param vs = {common - diff/2}
-.param tswap = {(nstart + 3 + 40 + gapclocks/2) * tclk}
 
-* supplies
-vdda vdda_in 0 {vdd}
+* supplies, ramped from zero because the run starts without an operating point
+vdda vdda_in 0 pwl(0 0 20n {vdd})
 rvdda vdda_in VDDA 0.2
 vssa VSSA 0 0
-vddd vddd_in 0 {vddd}
+vddd vddd_in 0 pwl(0 0 20n {vddd})
 rvddd vddd_in VDDD 0.2
 vssd VSSD 0 0
 
@@ -21,11 +18,6 @@ rrefp refp_in REFP 20
 vrefn refn_in 0 0.3
 rrefn refn_in REFN 20
 
-* CCD waveform, F level then S level, 1 kohm per side
-vinp inp_in 0 pwl(0 {0.6 + vf/2} {tswap} {0.6 + vf/2} {tswap + 10n} {0.6 + vs/2})
-rinp inp_in INP 1k
-vinn inn_in 0 pwl(0 {0.6 - vf/2} {tswap} {0.6 - vf/2} {tswap + 10n} {0.6 - vs/2})
-rinn inn_in INN 1k
 
 * clock, power-down, start and GAP = 8
 vclk clk_in 0 pulse(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
@@ -49,11 +41,11 @@ xload YBUF Y VDDD VSSD sg13g2_inv_1
 .csparam tframe0 = {nstart*tclk}
 .csparam tfirst = {(nstart + 3.75)*tclk}
 .csparam vsupply = {vdd}
-.options method=gear reltol=1e-4
+.options method=trap
 
 .control
 save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n)
-tran 0.2n $&tend 0 1n
+tran 0.2n $&tend uic
 
 * waveform for capture
 set wr_singlescale
