@@ -3,10 +3,10 @@ Slice frame conversion
 .include cells/slice.spice
 .include benches/include/sequencer.spice
 
-* start 32 clocks in, 2 us after power-down release
-.param nstart = 32
+* start 16 clocks in, 1 us after power-down release
+.param nstart = 16
 .param tpdrel = 100n
-.param tend = {(nstart + 242) * 67.5676n}
+.param tend = {(nstart + 241) * 67.5676n}
 .param tswap = {(nstart + 47) * 67.5676n}
 
 * CCD waveform, F level then S level, 1 kohm per side

@@ -8,7 +8,7 @@ Slice wake-up conversion
 .param common = 0
 .param nstart = 32
 .param tpdrel = {nstart*67.5676n - 2u}
-.param tend = {(nstart + 242) * 67.5676n}
+.param tend = {(nstart + 241) * 67.5676n}
 .param tswap = {(nstart + 47) * 67.5676n}
 
 * CCD waveform, F level then S level, 1 kohm per side

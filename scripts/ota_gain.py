@@ -8,6 +8,8 @@ import numpy as np
 PERIOD = 67.57e-9
 SAMPLE_PHASE = 65e-9
 SEGMENT = (4.2e-6, 9.0e-6)
+RISING = (1.6e-6, 4.0e-6)
+OFFSET_HALF_WIDTH = 0.15
 BALANCED_HALF_WIDTH = 0.1
 WINDOW = 0.1
 SWING = 0.4
@@ -23,26 +25,32 @@ def fail(message):
 def load(path):
     if not os.path.exists(path):
         fail(f"missing {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        fail(f"{path} is not a numeric table: {error}")
     if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
         fail(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
     time = data[:, 0]
     return time, {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
 
 
-def sample(time, traces):
-    first = int(np.ceil((SEGMENT[0] - SAMPLE_PHASE) / PERIOD))
-    last = int(np.floor((min(SEGMENT[1], time[-1]) - SAMPLE_PHASE) / PERIOD))
+def sample(time, traces, segment=SEGMENT):
+    first = int(np.ceil((segment[0] - SAMPLE_PHASE) / PERIOD))
+    last = int(np.floor((min(segment[1], time[-1]) - SAMPLE_PHASE) / PERIOD))
     instants = np.arange(first, last + 1) * PERIOD + SAMPLE_PHASE
     return {name: np.interp(instants, time, trace) for name, trace in traces.items()}
 
 
-def slope(output, error, low, high):
+def fit(output, error, low, high):
     chosen = (output >= low) & (output <= high)
     if chosen.sum() < 5:
         fail(f"only {chosen.sum()} samples between {low} and {high} V")
-    fit = np.polyfit(error[chosen], output[chosen], 1)
-    return abs(fit[0])
+    return np.polyfit(error[chosen], output[chosen], 1)
+
+
+def slope(output, error, low, high):
+    return abs(fit(output, error, low, high)[0])
 
 
 def main():
@@ -57,6 +65,16 @@ def main():
 
     # gain at the balanced output
     gain = slope(output, error, -BALANCED_HALF_WIDTH, BALANCED_HALF_WIDTH)
+
+    # offset from the two ramp directions
+    # The ramp lag adds to the intercept with opposite signs on the two passes, so their mean
+    # is the static offset.
+    early = sample(time, traces, RISING)
+    intercepts = []
+    for output_pass, error_pass in ((output, error), (early["outp"] - early["outn"], early["inp"] - early["inn"])):
+        line = fit(output_pass, error_pass, -OFFSET_HALF_WIDTH, OFFSET_HALF_WIDTH)
+        intercepts.append(-line[1] / line[0])
+    offset = np.mean(intercepts)
 
     # lowest incremental gain over the swing
     centers = np.arange(-SWING + WINDOW / 2, SWING - WINDOW / 2 + 1e-9, WINDOW / 2)
@@ -74,6 +92,7 @@ def main():
     print(f"gain_db = {20 * np.log10(gain):.2f}")
     print(f"swing_gain_db = {20 * np.log10(swing_gain):.2f}")
     print(f"headroom_mv = {1e3 * min(margins):.1f}")
+    print(f"offset_mv = {1e3 * offset:.3f}")
 
 
 if __name__ == "__main__":

@@ -44,6 +44,8 @@ xload YBUF Y VDDD VSSD sg13g2_inv_1
 .options method=trap
 
 .control
+* keep the analog truncation tolerance, which XSPICE would cut to 1
+set xtrtol=7
 save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n)
 tran 0.2n $&tend uic
 

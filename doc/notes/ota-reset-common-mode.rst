@@ -21,6 +21,10 @@ Fix
 
 While RST is high the NMOS cascode gates are pulled to VSSA and the PMOS
 cascode gates to VDDA, so the output branches carry no current and the reset
-switches alone set the outputs. The PMOS cascode gate is taken through a
-transmission gate so that the replica leg keeps its bias. After the fix VCMO
-stays at 0.597 V during reset at tt.
+switches alone set the outputs. After the fix VCMO stays at 0.597 V during
+reset at tt.
+
+Each pull-up or pull-down acts on a bias node that feeds nothing but the
+cascode gates, so that the nominal control level keeps its bias in reset.
+In OTA2 the cascode gates have their own diode branches, and in OTA1 the
+nominal control replica no longer takes its bias from the PMOS cascode gate.
