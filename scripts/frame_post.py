@@ -1,5 +1,6 @@
 """Frame bench post script."""
 
+import argparse
 import os
 import sys
 
@@ -30,11 +31,12 @@ def write_atomic(path, text):
     os.replace(temporary, path)
 
 
-def run():
+def run(expected=None):
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         raise PostError("SIGNOFF_DIR is not set")
-    expected = environment_float("SIGNOFF_DIFF")
+    if expected is None:
+        expected = environment_float("SIGNOFF_DIFF")
     vddd_name = "SIGNOFF_VDDD" if os.environ.get("SIGNOFF_VDDD") else "SIGNOFF_VDD"
     vddd = environment_float(vddd_name)
     waveform = os.path.join(directory, "frame.txt")
@@ -59,9 +61,12 @@ def run():
     print(f"error_mv = {error_mv:.4f}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Decode a frame bench's waveform")
+    parser.add_argument("--diff", type=float, help="expected VF - VS in volts, in place of SIGNOFF_DIFF")
+    arguments = parser.parse_args(argv)
     try:
-        run()
+        run(arguments.diff)
     except (PostError, CaptureError, BitstreamError, OSError) as error:
         print(f"frame_post failed: {error}")
         return 1
