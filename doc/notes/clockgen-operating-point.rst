@@ -13,8 +13,8 @@ operating point only through source stepping.
 Cause
 -----
 
-The clock generator holds two enable latches and a cross-coupled
-non-overlap loop, so its DC solution is not unique. The sequencer outputs
+The clock generator holds a cross-coupled non-overlap loop, so its DC
+solution is not unique. The sequencer outputs
 enter through dac_bridges whose level is undefined before the first event.
 The rppd delay resistors also report voltages beyond their model limit
 during the stepping.
@@ -24,4 +24,4 @@ Fix
 
 Decks that hold these blocks start the transient with uic and ramp VDDD
 from zero over 20 ns, with PD held high until the supply is up. Power-down
-then sets the sequencer, and the first clock edges set the latches.
+then sets the sequencer, and the first clock edges set the non-overlap loop.

@@ -20,8 +20,8 @@ therefore both high for a short time at the start of each window.
 Fix
 ---
 
-The drivers now take ACT and PWIN for every phi2 output (T2, DP, DN, U2,
-U2D) from two latches that are closed from the rise of P2 to the fall of
-P2D. A phi2 output then uses the mode of the clock in which its phi2
-started. The phi1 outputs keep the direct levels, because phi1 starts at
-least 3 ns after the edge.
+The drivers take ACT and PWIN for every phi2 output (T2, DP, DN, U2, U2D) from two latches that
+are transparent while P1 is high. The sequencer moves the mode levels while P1 is low, so a latch
+passes the new level only at the next rise of P1, long after P2D has fallen, and every phi2
+output uses the mode of the clock in which it started. The phi1 outputs keep the direct levels,
+because phi1 starts at least 3 ns after the edge.
