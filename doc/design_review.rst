@@ -49,7 +49,9 @@ the row says so and the part stands on the pending list (``signoff/pending``).
      - Such nodes take their level from a settled clocked transient. A bench-only 1 Tohm resistor
        holds it for .op, .ac and .noise, and the bench prints the distance of its .op from the
        transient.
-     - ``ota1_dc``, ``loop`` and ``noise`` benches print ``op_distance_mv``.
+     - ``ota1_dc`` takes its gain from a clocked transient and needs no .op. The ``loop`` and
+       ``noise`` benches print ``op_distance_mv`` and fail when their .op lies more than 5 mV from
+       the transient.
    * - 5
      - VCMO fixed at 0.6 V leaves too little headroom at 1.08 V for OTA1's PMOS stack at the +0.2 V
        output peak. The swing gain falls by about 20 dB.
