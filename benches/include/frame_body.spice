@@ -48,7 +48,6 @@ xload YBUF Y VDDD VSSD sg13g2_inv_1
 set xtrtol=7
 save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n)
 tran 0.2n $&tend uic
-rusage totcputime
 
 * waveform for capture
 set wr_singlescale

@@ -26,7 +26,51 @@ ngspice's d_cosim with Icarus Verilog.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of commit daa322c (`bash .ci/run` on a fresh clone,
+report in `build/signoff/slice/report.json`) unless the row names another run. Every figure is
+from the schematic netlists; nothing is drawn or extracted yet. A row marked open stands on the
+pending list with its reason.
+
+| Row | Limit | Figure | Corner | State |
+|---|---|---|---|---|
+| gain_error | at most 1 % | 1.845 % (-305.50 and +305.57 mV) | tt | open |
+| offset | at most 5 mV | 0.003 mV | tt | met |
+| reset_level | at most 2 mV | 0.81 mV (-0.3 V), 0.65 mV (+0.3 V) | tt | met |
+| conversion | at most 16 mV | 5.50 mV tt, 25.0 mV ss_hot, 135.8 mV ss_cold, ff_hot void | every corner | open |
+| wake_up | at most 16 mV | not run: the first integrator is not drawn | every corner | open |
+| power | at most 1.5 mW | 0.489 mW | tt | met |
+| power_down_current | at most 1 uA | 0.309 uA | ff_hot | met |
+| ota1_gain | at least 60 dB | 62.98 dB, lowest of 30 mismatch samples | ss_cold | met |
+| ota1_gain_swing | at least 54 dB | 62.33 dB, lowest of 30 mismatch samples | ss_cold | met |
+| noise | at most 60 uVrms | 232 to 498 uVrms (estimate from .noise) | every corner, 85 C | open |
+| integ1/2/3 phase margin | at least 60 deg | 96.2, 95.5, 95.3 deg (lowest) | every corner | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 93.8, 102.6, 102.9 deg (lowest) | every corner | met |
+| bias_start | at most 2 us | 0.106 us (slowest) | every corner | met |
+| bias_ramp | at least 0.95 | 1.00 | every corner | met |
+| model, INL, logic and flow rows | | not built yet | | open |
+
+The decoded values of the frames are the unclipped VF - VS from `model/decoder.py`. The noise
+figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
+the first integrator held in its transfer phase and carries it through the frame weights
+(`scripts/noise_post.py`). `doc/notes/` explains each open failure.
+
+### Run table
+
+| Run | Corner | Simulated time | CPU |
+|---|---|---|---|
+| 20 F clocks of the whole slice, 27 clocks in all (`benches/clocks20.sp`) | tt | 1.82 us | 3.3 min |
+| the same | ss_cold | 1.82 us | 3.4 min |
+| one frame (`benches/frame.sp`, 257 clocks) | tt | 17.4 us | about 31.5 min |
+| the same | ss_cold | 17.4 us | about 32.5 min |
+| gain bench, two frames side by side | tt | 2 x 17.4 us | about 31.3 min each, 35.5 min of wall time |
+| whole CI (`bash .ci/run`, 8 cores) | all | | 40.3 min of wall time (2417 s), 314 CPU minutes |
+
+The 20-clock runs were made on the cells of commit 412dec6 before the bench list was fixed; the other rows come
+from the sign-off run of commit daa322c, whose frame CPU times were read from the process table
+near the end of each run. A frame costs about 7 s of CPU a clock, four times the plan's budget of
+8 minutes a frame. The nine frame-length simulations of a full sign-off (seven frames and the gain
+bench's two) share the 8 cores and take about 36 minutes of wall time, so CI takes 40 minutes
+instead of the 30 it aims at.
 
 ## Running it
 
