@@ -45,12 +45,11 @@ rrefp refps refp 20
 rrefn refns refn 20
 
 * first integrator
-xi1 vdda 0 vcmo vcmo refp refn vcmo vcmi s1p s1n o1p o1n
-+ zero one zero one zero one zero one hi lo hi lo zero one rst rstb integ1
+xi1 vdda 0 vcmo vcmo refp refn vcmo vcmi ib1 s1p s1n a1n a1p k1c k1o o1p o1n
++ zero one zero one zero one zero one hi lo hi lo zero one rst rstb ph1 ph1b ph2 ph2b
++ zero one pd pdb integ1
 vj1p s1p a1n dc 0 ac 0.5
 vj1n s1n a1p dc 0 ac 0.5 180
-xo1 vdda 0 a1p a1n o1p o1n ib1 vcmo k1o vnom1 rst rstb pd pdb ota1
-xc1 vdda 0 o1p o1n vcmo vnom1 k1c ph1 ph1b ph2 ph2b rst rstb pd pdb cmfb
 vk1 k1o k1c dc 0 ac 0
 ik1 0 k1c dc 0 ac 0
 xw1p o1p 0 cparasitic c=300f $ summer and wire estimate

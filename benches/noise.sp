@@ -32,10 +32,11 @@ rph2 ph2_in PH2 200
 rph2b ph2b_in PH2B 200
 
 xbias VDDA VSSA LO HI VCMO VCMI VCMC IB1 IB2 IB3 bias
-xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI S1P S1N V1P V1N
-+ LO HI LO HI LO HI LO HI HI LO HI LO LO HI LO HI integ1
-xota1 VDDA VSSA S1N S1P V1P V1N IB1 VCMO CTL1 VNOM1 LO HI LO HI ota1
-xcmfb1 VDDA VSSA V1P V1N VCMO VNOM1 CTL1 PH1 PH1B PH2 PH2B LO HI LO HI cmfb
+xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI IB1 S1P S1N S1P S1N CTL1 CTL1 V1P V1N
++ LO HI LO HI LO HI LO HI HI LO HI LO LO HI LO HI PH1 PH1B PH2 PH2B LO HI LO HI integ1
+
+* summing-node current for the transimpedance
+izsum 0 S1P dc 0 ac 0
 
 * next-stage load of V1
 xload1p V1P VSSA cap_cmim w=12.91u l=12.91u
@@ -129,11 +130,20 @@ end
 
 * drop the transient save list, which would leave the noise plot empty
 delete all
-noise v(v1p, v1n) vrefp dec 20 1 10G
+* keep each device's spectrum, for the grouping of the estimate
+noise v(v1p, v1n) vrefp dec 20 1 10G 1
 * the spectrum plot comes just before the integrated one
 setplot previous
+set filetype=ascii
+write noise.raw
+
+* transimpedance from a summing-node current to V1
+alter vrefp acmag = 0
+alter izsum acmag = 1
+ac dec 20 1 10G
+let zmag = abs(v(v1p) - v(v1n))
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt onoise_spectrum
+wrdata transimpedance.txt zmag
 .endc
 .end

@@ -31,7 +31,7 @@ rrst rsts rst 200
 rrstb rstbs rstb 200
 
 * device under test
-xdut vdda 0 inp inn outp outn ib1 vcmo ctl vnom rst rstb pd pdb ota1
+xdut vdda 0 inp inn outp outn ib1 vcmo ctl vnom rst rstb 0 vdda pd pdb ota1
 xcmfb vdda 0 outp outn vcmo vnom ctl ph1 ph1b ph2 ph2b rst rstb pd pdb cmfb
 
 * feedback network, unity gain on the real Ci

@@ -33,7 +33,7 @@ vgap2 GAP2 0 0
 vgap1 GAP1 0 0
 vgap0 GAP0 0 0
 
-xslice VDDA VSSA VDDD VSSD INP INN REFP REFN CLK PD CLKEN RST1 RST23 FWIN SWIN PWIN Y slice
+xslice VDDA VSSA VDDD VSSD INP INN REFP REFN CLK PD CLKEN RST1 RST23 FWIN SWIN PWIN CHOP Y slice
 xload YBUF Y VDDD VSSD sg13g2_inv_1
 
 .options method=gear reltol=1e-4

@@ -39,10 +39,10 @@ xfn X GB Q VSS sg13_lv_nmos w=0.3u l=0.13u  $ weak keeper, closes the loop only
 xfp X G Q VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends drivers_latch
 
-.subckt drivers VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD
+.subckt drivers VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD CHOP
 + T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B
 + U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B C1 C1B C1D C1DB C2 C2B
-+ LAT PDA PDAB
++ LAT PDA PDAB CH CHB
 
 * decode the mode
 xactb VDDD VSSD FWIN SWIN PWIN ACTB drivers_nor3
@@ -93,6 +93,13 @@ xgc1d VDDD VSSD P1D C1DB drivers_inv wn=2u wp=5u
 xoc1d VDDD VSSD C1DB C1D drivers_inv wn=2u wp=5u
 xgc2 VDDD VSSD P2 C2B drivers_inv wn=2u wp=5u
 xoc2 VDDD VSSD C2B C2 drivers_inv wn=2u wp=5u
+
+* chopper state, moved only while P1 is high
+* The sequencer toggles CHOP just after the rising CLK edge, before P1 rises, so the latch
+* turns the OTA1 choppers over at the start of phi1, when no charge is transferred.
+xlch VDDD VSSD CHOP C1 C1B CHL drivers_latch
+xgch VDDD VSSD CHL CHB drivers_inv wn=4u wp=10u  $ 250 fF of chopper gates
+xoch VDDD VSSD CHB CH drivers_inv wn=4u wp=10u
 
 * comparator clock, rising at the fall of P1
 xlat VDDD VSSD C1 LAT drivers_inv wn=0.8u wp=2u

@@ -1,5 +1,5 @@
 * Folded-cascode OTA for the first integrator
-.subckt ota1 VDDA VSSA INP INN OUTP OUTN IBIAS VCMO CTL VNOM RST RSTB PD PDB
+.subckt ota1 VDDA VSSA INP INN OUTP OUTN IBIAS VCMO CTL VNOM RST RSTB CH CHB PD PDB
 
 * bias distribution
 xmn0 IBIAS IBIAS foot VSSA sg13_lv_nmos w=5u l=0.5u ng=1 $ takes 10 uA, 2 uA/um
@@ -8,7 +8,7 @@ xmp0 vbp vbp VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=4 $ 0.5 uA/um for low Vdsat
 
 * PMOS cascode bias
 xmn2 vcasp IBIAS foot VSSA sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 5 uA
-xmpcd vcasp vcasp spc VDDA sg13_lv_pmos w=8u l=0.3u ng=2 $ same density as the cascodes
+xmpcd vcasp vcasp spc VDDA sg13_lv_pmos w=13u l=0.5u ng=2 $ same density as the cascodes
 xrp VDDA spc VSSA rppd w=0.5u l=100u $ 52 kohm, keeps the tops 20 mV out of triode at ss_cold
 
 * fold-node reference for the boosters
@@ -16,50 +16,69 @@ xmp1 vrefx vbp VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2 $ 5 uA
 xrx vrefx VSSA VSSA rppd w=0.5u l=69u $ 0.18 V, tracks the sink Vdsat
 
 * nominal control level
-xmrt VNOM vbp VDDA VDDA sg13_lv_pmos w=19.6u l=0.5u ng=4 $ half tail plus top scaled 1/8, less 10 % for its larger Vds
-xrnom VNOM rnom VSSA rppd w=0.5u l=19u $ drops 0.1 V so the replica sees the fold-node Vds
-xmrn rnom VNOM VSSA VSSA sg13_lv_nmos w=5u l=0.5u ng=1 $ sink scaled 1/8
+xmrt VNOM vbp VDDA VDDA sg13_lv_pmos w=52u l=0.5u ng=10 $ half tail plus top scaled 1/8, less 10 % for its larger Vds
+xrnom VNOM rnom VSSA rppd w=0.5u l=7.3u $ drops 0.1 V so the replica sees the fold-node Vds
+xmrn rnom VNOM VSSA VSSA sg13_lv_nmos w=14.5u l=0.5u ng=3 $ sink scaled 1/8
 
 * booster cascode bias
 xmp2 vcb vbp VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 uA
 xmncb vcb vcb VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 $ weak diode sets the booster fold nodes
 
 * input pair and tail
-xmt tail vbp VDDA VDDA sg13_lv_pmos w=220u l=0.5u ng=22 $ 110 uA
-xmip xm INP tail VDDA sg13_lv_pmos w=60u l=0.5u ng=6 $ gm for 70 MHz on 1.85 pF, area for flicker
-xmin xp INN tail VDDA sg13_lv_pmos w=60u l=0.5u ng=6 $ matches xmip
+xmt tail vbp VDDA VDDA sg13_lv_pmos w=480u l=0.5u ng=48 $ 240 uA, slews 0.74 pC in about 7 ns
+xmip xm gp tail VDDA sg13_lv_pmos w=80u l=0.3u ng=8 $ gm for 70 MHz on 1.85 pF, short L for a small summing-node load
+xmin xp gn tail VDDA sg13_lv_pmos w=80u l=0.3u ng=8 $ matches xmip
 
 * folded cascode
-xmsp xp CTL VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=8 $ 80 uA, 25 uA left for the branch
-xmsm xm CTL VSSA VSSA sg13_lv_nmos w=40u l=0.5u ng=8 $ matches xmsp
-xmcp OUTP gbp xp VSSA sg13_lv_nmos w=16u l=0.3u ng=4 $ short L keeps Vdsat low
-xmcm OUTN gbm xm VSSA sg13_lv_nmos w=16u l=0.3u ng=4 $ matches xmcp
-xmpcp OUTP vcasp tp VDDA sg13_lv_pmos w=40u l=0.3u ng=8 $ 0.63 uA/um
-xmpcm OUTN vcasp tm VDDA sg13_lv_pmos w=40u l=0.3u ng=8 $ matches xmpcp
-xmtp tp vbp VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=10 $ 25 uA
-xmtm tm vbp VDDA VDDA sg13_lv_pmos w=50u l=0.5u ng=10 $ matches xmtp
+xmsp xp CTL VSSA VSSA sg13_lv_nmos w=116u l=0.5u ng=24 $ 230 uA, 110 uA left for the branch
+xmsm xm CTL VSSA VSSA sg13_lv_nmos w=116u l=0.5u ng=24 $ matches xmsp
+xmcp OUTP gbp cp VSSA sg13_lv_nmos w=70u l=0.3u ng=14 $ short L keeps Vdsat low
+xmcm OUTN gbm cm VSSA sg13_lv_nmos w=70u l=0.3u ng=14 $ matches xmcp
+xmpcp OUTP vcasp qp VDDA sg13_lv_pmos w=290u l=0.5u ng=50 $ 0.38 uA/um, L for the output resistance
+xmpcm OUTN vcasp qm VDDA sg13_lv_pmos w=290u l=0.5u ng=50 $ matches xmpcp
+xmtp tp vbp VDDA VDDA sg13_lv_pmos w=440u l=1u ng=44 $ 110 uA, long L for the output resistance
+xmtm tm vbp VDDA VDDA sg13_lv_pmos w=440u l=1u ng=44 $ matches xmtp
+
+* input chopper, straight while CHB is high
+* The gates sit near VCMI, so NMOS alone passes them.
+xchi1 INP CHB gp VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.1 ns with the pair's gates, little charge
+xchi2 INN CHB gn VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchi3 INP CH gn VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchi4 INN CH gp VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+
+* fold chopper, pair and sinks against the NMOS cascodes
+xchf1 xp CHB cp VSSA sg13_lv_nmos w=20u l=0.13u ng=4 $ about 3 mV at 110 uA and ss_cold
+xchf2 xm CHB cm VSSA sg13_lv_nmos w=20u l=0.13u ng=4
+xchf3 xp CH cm VSSA sg13_lv_nmos w=20u l=0.13u ng=4
+xchf4 xm CH cp VSSA sg13_lv_nmos w=20u l=0.13u ng=4
+
+* top chopper, PMOS sources against the PMOS cascodes
+xcht1 tp CH qp VDDA sg13_lv_pmos w=40u l=0.13u ng=8 $ about 4 mV at 110 uA and ss_cold
+xcht2 tm CH qm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xcht3 tp CHB qm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xcht4 tm CHB qp VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 
 * booster for the OUTP cascode
-xmbtp bsp vbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 $ 8 uA
-xmbap fap xp bsp VDDA sg13_lv_pmos w=4u l=0.3u ng=1 $ gm for about 200 MHz on the cascode gate
-xmbbp fbp vrefx bsp VDDA sg13_lv_pmos w=4u l=0.3u ng=1
-xmbnap fap IBIAS foot VSSA sg13_lv_nmos w=4u l=0.5u ng=1 $ 8 uA
-xmbnbp fbp IBIAS foot VSSA sg13_lv_nmos w=4u l=0.5u ng=1
-xmbcap gbp vcb fap VSSA sg13_lv_nmos w=4u l=0.3u ng=1
-xmbcbp dbp vcb fbp VSSA sg13_lv_nmos w=4u l=0.3u ng=1
-xmbpap gbp dbp VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 $ 4 uA
-xmbpbp dbp dbp VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2
+xmbtp bsp vbp VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8 $ 16 uA, twice the first cut for the larger cascode gates
+xmbap fap cp bsp VDDA sg13_lv_pmos w=8u l=0.3u ng=2 $ gm for about 200 MHz on the cascode gate
+xmbbp fbp vrefx bsp VDDA sg13_lv_pmos w=8u l=0.3u ng=2
+xmbnap fap IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2 $ 16 uA
+xmbnbp fbp IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
+xmbcap gbp vcb fap VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbcbp dbp vcb fbp VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbpap gbp dbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 $ 8 uA
+xmbpbp dbp dbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 
 * booster for the OUTN cascode
-xmbtm bsm vbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
-xmbam fam xm bsm VDDA sg13_lv_pmos w=4u l=0.3u ng=1
-xmbbm fbm vrefx bsm VDDA sg13_lv_pmos w=4u l=0.3u ng=1
-xmbnam fam IBIAS foot VSSA sg13_lv_nmos w=4u l=0.5u ng=1
-xmbnbm fbm IBIAS foot VSSA sg13_lv_nmos w=4u l=0.5u ng=1
-xmbcam gbm vcb fam VSSA sg13_lv_nmos w=4u l=0.3u ng=1
-xmbcbm dbm vcb fbm VSSA sg13_lv_nmos w=4u l=0.3u ng=1
-xmbpam gbm dbm VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2
-xmbpbm dbm dbm VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2
+xmbtm bsm vbp VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8
+xmbam fam cm bsm VDDA sg13_lv_pmos w=8u l=0.3u ng=2
+xmbbm fbm vrefx bsm VDDA sg13_lv_pmos w=8u l=0.3u ng=2
+xmbnam fam IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
+xmbnbm fbm IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
+xmbcam gbm vcb fam VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbcbm dbm vcb fbm VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbpam gbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
+xmbpbm dbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 
 * output branches off in reset
 * Reset ties the outputs to VCMO, so any common-mode current left in the branches would
@@ -71,7 +90,7 @@ xsrc5 gbm RST VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 * power-down clamps
 * The footer opens in power-down and stacks every mirror NMOS over it, so the PMOS diodes see
 * no leakage to copy into the tail and tops.
-xmf foot PDB VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=2 $ 4 mV at 57 uA
+xmf foot PDB VSSA VSSA sg13_lv_nmos w=16u l=0.13u ng=4 $ 4 mV at 89 uA
 xpd1 IBIAS PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpd2 vbp PDB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ tail and tops off, 100 nA less at ff_hot
 xpd8 OUTP PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1

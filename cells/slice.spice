@@ -1,19 +1,17 @@
 * Converter slice
-.subckt slice VDDA VSSA VDDD VSSD INP INN REFP REFN CLK PD CLKEN RST1 RST23 FWIN SWIN PWIN Y
+.subckt slice VDDA VSSA VDDD VSSD INP INN REFP REFN CLK PD CLKEN RST1 RST23 FWIN SWIN PWIN CHOP Y
 
 * bias and clocks
 xbias VDDA VSSA PDA PDAB VCMO VCMI VCMC IB1 IB2 IB3 bias
 xclock VDDD VSSD CLK CLKEN P1 P1D P2 P2D clockgen
-xdrive VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD
+xdrive VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD CHOP
 + T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B
 + U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B
-+ C1 C1B C1D C1DB C2 C2B LAT PDA PDAB drivers
++ C1 C1B C1D C1DB C2 C2B LAT PDA PDAB CH CHB drivers
 
 * first integrator
-xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI S1P S1N V1P V1N
-+ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B integ1
-xota1 VDDA VSSA S1N S1P V1P V1N IB1 VCMO CTL1 VNOM1 R1 R1B PDA PDAB ota1
-xcmfb1 VDDA VSSA V1P V1N VCMO VNOM1 CTL1 C1 C1B C2 C2B R1 R1B PDA PDAB cmfb
+xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI IB1 S1P S1N S1P S1N CTL1 CTL1 V1P V1N
++ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B C1 C1B C2 C2B CH CHB PDA PDAB integ1
 
 * second integrator
 xinteg2 VDDA VSSA V1P V1N VCMO VCMI S2P S2N V2P V2N

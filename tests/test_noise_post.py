@@ -12,63 +12,152 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import noise_post  # noqa: E402
 
 REFERRAL = noise_post.CI * (noise_post.CS + noise_post.CP) / (noise_post.CS * (noise_post.CS + noise_post.CI + noise_post.CP))
+FREQUENCY = np.logspace(0, 10, 401)
 
 
-def write_spectrum(path, frequency, density):
+def groups(chopped=0.0, plain=0.0, current=0.0):
+    shape = np.ones_like(FREQUENCY)
+    return {"chopped": chopped * shape, "plain": plain * shape, "current": current * shape}
+
+
+def write_raw(path, names, columns):
+    points = len(columns[0])
     with open(path, "w") as stream:
-        stream.write("frequency onoise_spectrum\n")
-        for f, d in zip(frequency, density):
-            stream.write(f"{f:.6e} {d:.6e}\n")
+        stream.write("Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\n")
+        stream.write(f"No. Variables: {len(names)}\nNo. Points: {points}\nVariables:\n")
+        for index, name in enumerate(names):
+            stream.write(f"\t{index}\t{name}\tvoltage-density\n")
+        stream.write("Values:\n")
+        for point in range(points):
+            for index, column in enumerate(columns):
+                prefix = f" {point}" if index == 0 else ""
+                stream.write(f"{prefix}\t{column[point]:.15e}\n")
 
 
 def test_weights_sum_to_plan_values():
-    print("checking the DC weight and the sum of squares")
-    _, weights = noise_post.transfer_weights()
+    print("checking the DC weight, the sum of squares and the chopped DC weight")
+    times, weights = noise_post.transfer_weights()
     assert len(weights) == 228
     assert weights.sum() == pytest.approx(2 + 529396 / 435120, rel=1e-9)
     assert np.sum(weights ** 2) == pytest.approx((80 + 29.0) / 1600, rel=0.02)
+    chopped = np.sum(noise_post.chopper_signs(times) * weights)
+    assert abs(chopped) == pytest.approx(5402 / 435120, rel=1e-9)
 
 
-def test_white_density_gives_mean_weighting():
+def test_white_density_gives_sum_of_squares():
     print("checking a white density against Parseval")
-    frequency = np.logspace(0, 10, 401)
-    density = np.full_like(frequency, 10e-9)
-    low, high, _ = noise_post.estimate(frequency, density, 300.0)
+    terms = noise_post.estimate(FREQUENCY, groups(plain=10e-9), np.full_like(FREQUENCY, 1e9), 300.0)
     _, weights = noise_post.transfer_weights()
-    expected = (10e-9 * REFERRAL) ** 2 * np.sum(weights ** 2) * (frequency[-1] - 1.0)
-    assert low + high == pytest.approx(expected, rel=0.03)
+    expected = (10e-9 * REFERRAL) ** 2 * np.sum(weights ** 2) * (FREQUENCY[-1] - 1.0)
+    assert terms["other"] == pytest.approx(expected, rel=0.03)
+    assert terms["ota1"] < 1e-30 and terms["current"] < 1e-30
 
 
-def test_low_frequency_density_gives_dc_weight():
-    print("checking a density below 1 kHz against the squared DC weight")
-    frequency = np.logspace(0, 10, 401)
-    density = np.where(frequency < 1e3, 1e-6, 1e-15)
-    low, high, _ = noise_post.estimate(frequency, density, 300.0)
-    _, weights = noise_post.transfer_weights()
-    band = np.trapezoid(np.where(frequency < 1e3, (1e-6 * REFERRAL) ** 2, 0.0), frequency)
-    assert low + high == pytest.approx(band * weights.sum() ** 2, rel=0.05)
-    assert weights.sum() ** 2 > 2 * np.sum(weights ** 2)
+def test_white_density_same_through_chopped_weights():
+    print("checking that chopping leaves white noise unchanged")
+    plain = noise_post.estimate(FREQUENCY, groups(plain=10e-9), np.full_like(FREQUENCY, 1e9), 300.0)["other"]
+    chopped = noise_post.estimate(FREQUENCY, groups(chopped=10e-9), np.full_like(FREQUENCY, 1e9), 300.0)["ota1"]
+    assert chopped == pytest.approx(plain, rel=0.03)
+
+
+def test_flicker_density_gives_chopped_ratio():
+    print("checking a 1/f density below 1 kHz through the chopped and plain weights")
+    density = np.where(FREQUENCY < 1e3, 1e-6 / np.sqrt(FREQUENCY), 1e-15)
+    shape = {"chopped": density, "plain": density, "current": np.zeros_like(FREQUENCY)}
+    terms = noise_post.estimate(FREQUENCY, shape, np.full_like(FREQUENCY, 1e9), 300.0)
+    times, weights = noise_post.transfer_weights()
+    band = np.trapezoid(np.where(FREQUENCY < 1e3, (density * REFERRAL) ** 2, 0.0), FREQUENCY)
+    assert terms["other"] == pytest.approx(band * weights.sum() ** 2, rel=0.05)
+    ratio = (5402 / 435120) ** 2 / weights.sum() ** 2
+    assert terms["ota1"] / terms["other"] == pytest.approx(ratio, rel=0.1)
+    assert terms["ota1"] < terms["other"] / 1e4
+
+
+def test_white_current_through_frame_charge():
+    print("checking a white summing-node current against Parseval in time")
+    density = 1e-13
+    transimpedance = np.full_like(FREQUENCY, 1e6)
+    terms = noise_post.estimate(FREQUENCY, groups(current=density * 1e6), transimpedance, 300.0)
+    times, weights = noise_post.transfer_weights()
+    intervals = np.diff(np.concatenate([[times[0] - 3], times])) * noise_post.TCLK
+    expected = density ** 2 * 0.5 * np.sum(weights ** 2 * intervals) / noise_post.CS ** 2
+    assert terms["current"] == pytest.approx(expected, rel=0.05)
+
+
+def test_current_stays_finite_at_low_frequency():
+    print("checking that a 1/f^2 output from a held integrator gives a finite current term")
+    transimpedance = 1.0 / (2 * np.pi * FREQUENCY * noise_post.CI)
+    output = 1e-14 * transimpedance
+    low = noise_post.estimate(FREQUENCY, groups(current=0.0) | {"current": output}, transimpedance, 300.0)
+    assert math.isfinite(low["current"]) and low["current"] > 0.0
 
 
 def test_sampling_noise_scales_with_temperature():
     print("checking the sampling term at two temperatures")
-    frequency = np.logspace(0, 10, 101)
-    density = np.full_like(frequency, 1e-12)
-    cold = noise_post.estimate(frequency, density, 233.15)[2]
-    hot = noise_post.estimate(frequency, density, 358.15)[2]
+    cold = noise_post.estimate(FREQUENCY, groups(), np.ones_like(FREQUENCY), 233.15)["sampling"]
+    hot = noise_post.estimate(FREQUENCY, groups(), np.ones_like(FREQUENCY), 358.15)["sampling"]
     assert hot / cold == pytest.approx(358.15 / 233.15)
     assert math.sqrt(hot) * 1e6 == pytest.approx(math.sqrt(2 * 1.380649e-23 * 358.15 / 1.5e-12 * 109 / 1600) * 1e6, rel=0.02)
 
 
+def test_devices_are_grouped_by_path(tmp_path):
+    print("checking the grouping of per-device spectra")
+    frequency = np.logspace(0, 6, 30)
+    ota = np.full(30, 3e-9)
+    reset = np.full(30, 4e-9)
+    switch = np.full(30, 12e-9)
+    gate = np.full(30, 5e-9)
+    switch_total = np.sqrt(switch ** 2 + gate ** 2)
+    total = np.sqrt(ota ** 2 + reset ** 2 + switch_total ** 2)
+    names = ["frequency", "inoise_spectrum",
+             "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos", "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos_flicker",
+             "onoise_n.xinteg1.xrip.nsg13_lv_nmos", "onoise_n.xinteg1.xrip.nsg13_lv_nmos_idid",
+             "onoise_n.xinteg1.xt2p.nsg13_lv_nmos", "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_idid",
+             "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_igs",
+             "onoise_n.x1.xr1.nr1_body thermal noise", "onoise_spectrum"]
+    columns = [frequency, total, ota, ota, reset, reset, switch_total, switch, gate, switch, total]
+    path = tmp_path / "noise.raw"
+    write_raw(str(path), names, columns)
+    read_names, data = noise_post.read_raw(str(path))
+    _, found = noise_post.group_spectra(read_names, data)
+    assert found["chopped"] == pytest.approx(ota)
+    assert found["current"] == pytest.approx(np.sqrt(reset ** 2 + gate ** 2))
+    assert found["plain"] == pytest.approx(switch)
+
+
+def test_groups_that_miss_the_total_fail(tmp_path):
+    print("checking that a device left out of the groups fails")
+    frequency = np.logspace(0, 6, 30)
+    part = np.full(30, 3e-9)
+    names = ["frequency", "onoise_n.x1.xm1.nsg13_lv_nmos", "onoise_n.x1.xm1.nsg13_lv_nmos_idid", "onoise_spectrum"]
+    path = tmp_path / "noise.raw"
+    write_raw(str(path), names, [frequency, part, part, 2 * part])
+    read_names, data = noise_post.read_raw(str(path))
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.group_spectra(read_names, data)
+
+
 def test_missing_and_garbled_spectra_fail(tmp_path):
-    print("checking missing and garbled spectra")
+    print("checking missing, short and garbled rawfiles")
     with pytest.raises(noise_post.NoiseError):
-        noise_post.read_spectrum(str(tmp_path / "absent.txt"))
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("frequency onoise_spectrum\n1 2\nx y\n")
+        noise_post.read_raw(str(tmp_path / "absent.raw"))
+    frequency = np.logspace(0, 6, 30)
+    names = ["frequency", "onoise_spectrum"]
+    garbled = tmp_path / "garbled.raw"
+    write_raw(str(garbled), names, [frequency, np.full(30, 1e-9)])
+    garbled.write_text(garbled.read_text().replace("1.000000000000000e-09", "x", 1))
     with pytest.raises(noise_post.NoiseError):
-        noise_post.read_spectrum(str(garbled))
-    negative = tmp_path / "negative.txt"
-    write_spectrum(str(negative), np.logspace(0, 3, 30), np.full(30, -1.0))
+        noise_post.read_raw(str(garbled))
+    negative = tmp_path / "negative.raw"
+    write_raw(str(negative), names, [frequency, np.full(30, -1e-9)])
     with pytest.raises(noise_post.NoiseError):
-        noise_post.read_spectrum(str(negative))
+        noise_post.read_raw(str(negative))
+    short = tmp_path / "short.raw"
+    write_raw(str(short), names, [frequency, np.full(30, 1e-9)])
+    short.write_text(short.read_text().rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.read_raw(str(short))
+    text = tmp_path / "noise.txt"
+    text.write_text("frequency onoise_spectrum\n1 2\n")
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.read_raw(str(text))

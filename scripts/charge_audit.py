@@ -1,0 +1,151 @@
+"""Charge audit of the first integrator."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "v(clk)", "v(y)", "v(bitvalid)", "v(fwin)", "v(swin)", "v(pwin)",
+           "v(inp)", "v(inn)", "v(refp)", "v(refn)", "v(xslice.v1p)", "v(xslice.v1n)")
+HOLD_DELAY = 20e-9
+BIT_LOOKBACK = 1e-9
+
+
+class AuditError(ValueError):
+    pass
+
+
+def read_columns(path):
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise AuditError(f"{path}: cannot read ({error})") from error
+    if not lines:
+        raise AuditError(f"{path}: empty")
+    header = tuple(name.lower() for name in lines[0].split())
+    if header != COLUMNS:
+        raise AuditError(f"{path}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(COLUMNS):
+            raise AuditError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise AuditError(f"{path}:{number}: not a number ({error})") from error
+        if not all(math.isfinite(value) for value in values):
+            raise AuditError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise AuditError(f"{path}: too few data lines")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0.0):
+        raise AuditError(f"{path}: time does not increase strictly")
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def rising_edges(time, signal, threshold):
+    index = np.nonzero((signal[:-1] < threshold) & (signal[1:] >= threshold))[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def transfers(wave, vddd, period):
+    """Return one row per clock: window, u, reference, s and the change of V1."""
+    time = wave["time"]
+    edges = rising_edges(time, wave["v(clk)"], 0.5 * vddd)
+    if edges.size < 3:
+        raise AuditError(f"only {edges.size} rising CLK edges")
+
+    def at(name, when):
+        return np.interp(when, time, wave[name])
+
+    rows = []
+    for start, following in zip(edges[:-1], edges[1:]):
+        if following + HOLD_DELAY > time[-1]:
+            break
+        hold = start + HOLD_DELAY
+        sample = start + 0.5 * period
+        if at("v(fwin)", hold) > 0.5 * vddd:
+            window, sign = "F", 1.0
+        elif at("v(swin)", hold) > 0.5 * vddd:
+            window, sign = "S", -1.0
+        elif at("v(pwin)", hold) > 0.5 * vddd:
+            window, sign = "P", 0.0
+        else:
+            continue
+        u = sign * (at("v(inp)", sample) - at("v(inn)", sample))
+        reference = at("v(refp)", following) - at("v(refn)", following)
+        s = 1.0 if at("v(y)", following - BIT_LOOKBACK) > 0.5 * vddd else -1.0
+        before = at("v(xslice.v1p)", hold) - at("v(xslice.v1n)", hold)
+        after = (at("v(xslice.v1p)", following + HOLD_DELAY)
+                 - at("v(xslice.v1n)", following + HOLD_DELAY))
+        rows.append((window, u, reference, s, before, after - before))
+    if not rows:
+        raise AuditError("no clock of the F, S or P windows was found")
+    return rows
+
+
+def summarise(rows, ratio):
+    """Mean relative error of the transfers, by window and decision."""
+    groups = {}
+    for window, u, reference, s, _, change in rows:
+        expected = ratio * (u - reference * s)
+        groups.setdefault((window, int(s)), []).append((change - expected) / expected)
+    return {key: (len(values), float(np.mean(values)), float(np.std(values))) for key, values in groups.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Audit the charge of each first-integrator transfer")
+    parser.add_argument("waveform", nargs="?", help="audit.txt, default $SIGNOFF_DIR/audit.txt")
+    parser.add_argument("--vddd", type=float, help="digital supply, default $SIGNOFF_VDDD")
+    parser.add_argument("--period", type=float, default=67.5676e-9)
+    parser.add_argument("--ratio", type=float, default=1.0 / 3.0, help="nominal Cs/Ci")
+    parser.add_argument("--threshold", type=float, default=0.002, help="relative error that flags a transfer")
+    arguments = parser.parse_args(argv)
+    try:
+        path = arguments.waveform or os.path.join(os.environ.get("SIGNOFF_DIR", ""), "audit.txt")
+        vddd = arguments.vddd if arguments.vddd is not None else float(os.environ.get("SIGNOFF_VDDD", "nan"))
+        if not vddd > 0.0:
+            raise AuditError("vddd is not set")
+        print(f"reading {path}")
+        rows = transfers(read_columns(path), vddd, arguments.period)
+        print(f"{len(rows)} transfers")
+
+        # Compare each group of transfers with the nominal ratio
+        summary = summarise(rows, arguments.ratio)
+        for (window, s), (count, mean, spread) in sorted(summary.items()):
+            print(f"window {window} s {s:+d}: {count} transfers, error {mean * 100:+.4f} % (sd {spread * 100:.4f} %)")
+        pooled = summarise([row for row in rows if row[0] in "FS"], arguments.ratio)
+        by_sign = {}
+        for (_, s), (count, mean, _) in pooled.items():
+            total, weight = by_sign.get(s, (0.0, 0))
+            by_sign[s] = (total + mean * count, weight + count)
+        if len(by_sign) != 2:
+            raise AuditError("the F and S windows need transfers of both decisions")
+        means = [total / weight for total, weight in by_sign.values()]
+        print(f"step_dependence_pct = {abs(means[0] - means[1]) * 100:.4f}")
+
+        # List every transfer, flagging those off by more than the threshold
+        print("clock window u_mV s V1_mV dV1_mV expected_mV difference_uV flag")
+        for index, row in enumerate(rows):
+            window, u, reference, s, before, change = row
+            expected = arguments.ratio * (u - reference * s)
+            difference = change - expected
+            flag = "differs" if abs(difference / expected) > arguments.threshold else ""
+            print(f"{index:3d} {window} {u * 1e3:8.3f} {int(s):+d} {before * 1e3:8.2f}"
+                  f" {change * 1e3:8.3f} {expected * 1e3:8.3f} {difference * 1e6:8.1f} {flag}")
+    except AuditError as error:
+        print(f"charge_audit failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
