@@ -1,24 +1,32 @@
-* First integrator network
-.subckt integ1 VDDA VSSA INP INN REFP REFN VCMO VCMI SUMP SUMN OUTP OUTN
-+ T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B
+* First integrator core
+.subckt integ1 VDDA VSSA INP INN REFP REFN VCMO VCMI IBIAS SUMP SUMN GATEP GATEN CTLC CTLO
++ OUTP OUTN T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B C1 C1B C2 C2B
++ CH CHB PDA PDAB
+
+* amplifier and common-mode feedback
+* The summing nodes (SUMP, SUMN against GATEP, GATEN) and the control node (CTLC against CTLO)
+* leave the core on two pins each, joined by the level above, so that the loop bench can break
+* both loops of the drawn core.
+xota1 VDDA VSSA GATEN GATEP OUTP OUTN IBIAS VCMO CTLO VNOM R1 R1B CH CHB PDA PDAB ota1
+xcmfb VDDA VSSA OUTP OUTN VCMO VNOM CTLC C1 C1B C2 C2B R1 R1B PDA PDAB cmfb
 
 * straight premodulator, F window
-xsfpn BOTP SF INP VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ 1.5 pF settles in phi1 behind 1 kohm
-xsfpp BOTP SFB INP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xsfnn BOTN SF INN VSSA sg13_lv_nmos w=10u l=0.13u ng=2
-xsfnp BOTN SFB INN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xsfpn BOTP SF INP VSSA sg13_lv_nmos w=160u l=0.13u ng=32  $ 1.5 pF settles in phi1 behind 1 kohm
+xsfpp BOTP SFB INP VDDA sg13_lv_pmos w=240u l=0.13u ng=48
+xsfnn BOTN SF INN VSSA sg13_lv_nmos w=160u l=0.13u ng=32
+xsfnp BOTN SFB INN VDDA sg13_lv_pmos w=240u l=0.13u ng=48
 
 * crossed premodulator, S window
-xsspn BOTP SS INN VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ same as straight, so F and S see one switch
-xsspp BOTP SSB INN VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xssnn BOTN SS INP VSSA sg13_lv_nmos w=10u l=0.13u ng=2
-xssnp BOTN SSB INP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+xsspn BOTP SS INN VSSA sg13_lv_nmos w=160u l=0.13u ng=32  $ same as straight, so F and S see one switch
+xsspp BOTP SSB INN VDDA sg13_lv_pmos w=240u l=0.13u ng=48
+xssnn BOTN SS INP VSSA sg13_lv_nmos w=160u l=0.13u ng=32
+xssnp BOTN SSB INP VDDA sg13_lv_pmos w=240u l=0.13u ng=48
 
 * zero sample, P window
-xszpn BOTP SZ VCMO VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ both plates to one node, no differential error
-xszpp BOTP SZB VCMO VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xsznn BOTN SZ VCMO VSSA sg13_lv_nmos w=10u l=0.13u ng=2
-xsznp BOTN SZB VCMO VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+* The plates are shorted to each other, not tied to VCMO. They come from REFP and REFN and meet
+* at the reference's common mode, so no P transfer moves the summing nodes' common mode.
+xszn BOTP SZ BOTN VSSA sg13_lv_nmos w=40u l=0.13u ng=8
+xszp BOTP SZB BOTN VDDA sg13_lv_pmos w=80u l=0.13u ng=16
 
 * reference DAC, Y high
 xdpp BOTP DPB REFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4  $ REFP at 0.9 V needs only a PMOS
@@ -35,8 +43,8 @@ xcbp BOTP VSSA cparasitic c=60f  $ bottom plate and wire estimate
 xcbn BOTN VSSA cparasitic c=60f
 
 * top plate to VCMI in phi1
-xt1p TOPP T1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ opens first, bottom-plate sampling
-xt1n TOPN T1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xt1p TOPP T1 VCMI VSSA sg13_lv_nmos w=40u l=0.13u ng=8  $ opens first, bottom-plate sampling
+xt1n TOPN T1 VCMI VSSA sg13_lv_nmos w=40u l=0.13u ng=8
 
 * top plate to summing node in phi2
 xt2p TOPP T2 SUMP VSSA sg13_lv_nmos w=10u l=0.13u ng=2  $ node near 0.3 V, NMOS alone is strong
@@ -53,12 +61,12 @@ xcsmp SUMP VSSA cparasitic c=20f  $ wire estimate
 xcsmn SUMN VSSA cparasitic c=20f
 
 * reset, outputs to VCMO and summing nodes to VCMI
-xropn OUTP R1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u
-xropp OUTP R1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-xronn OUTN R1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u
-xronp OUTN R1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-xrsn OUTP R1 OUTN VSSA sg13_lv_nmos w=4u l=0.13u  $ shorts the outputs, no differential charge left
-xrsp OUTP R1B OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-xrip SUMP R1 VCMI VSSA sg13_lv_nmos w=4u l=0.13u
-xrin SUMN R1 VCMI VSSA sg13_lv_nmos w=4u l=0.13u
+xropn OUTP R1 VCMO VSSA sg13_lv_nmos w=40u l=0.13u ng=8
+xropp OUTP R1B VCMO VDDA sg13_lv_pmos w=80u l=0.13u ng=16
+xronn OUTN R1 VCMO VSSA sg13_lv_nmos w=40u l=0.13u ng=8
+xronp OUTN R1B VCMO VDDA sg13_lv_pmos w=80u l=0.13u ng=16
+xrsn OUTP R1 OUTN VSSA sg13_lv_nmos w=20u l=0.13u ng=4  $ shorts the outputs, no differential charge left
+xrsp OUTP R1B OUTN VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xrip SUMP R1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xrin SUMN R1 VCMI VSSA sg13_lv_nmos w=10u l=0.13u ng=2
 .ends integ1
