@@ -9,7 +9,7 @@ xmp0 vbp vbp VDDA VDDA sg13_lv_pmos w=20u l=0.5u ng=4 $ 0.5 uA/um for low Vdsat
 * PMOS cascode bias
 xmn2 vcasp IBIAS foot VSSA sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 5 uA
 xmpcd vcasp vcasp spc VDDA sg13_lv_pmos w=13u l=0.5u ng=2 $ same density as the cascodes
-xrp VDDA spc VSSA rppd w=0.5u l=100u $ 52 kohm, keeps the tops 20 mV out of triode at ss_cold
+xrp VDDA spc VSSA rppd w=0.5u l=135u $ 70 kohm, keeps the tops 30 mV out of triode at ss_cold
 
 * fold-node reference for the boosters
 xmp1 vrefx vbp VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=2 $ 5 uA
@@ -26,8 +26,8 @@ xmncb vcb vcb VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 $ weak diode sets the booste
 
 * input pair and tail
 xmt tail vbp VDDA VDDA sg13_lv_pmos w=480u l=0.5u ng=48 $ 240 uA, slews 0.74 pC in about 7 ns
-xmip xm gp tail VDDA sg13_lv_pmos w=80u l=0.3u ng=8 $ gm for 70 MHz on 1.85 pF, short L for a small summing-node load
-xmin xp gn tail VDDA sg13_lv_pmos w=80u l=0.3u ng=8 $ matches xmip
+xmip xm gp tail VDDA sg13_lv_pmos w=160u l=0.3u ng=16 $ wide for gm and tail headroom, short L for a small summing-node load
+xmin xp gn tail VDDA sg13_lv_pmos w=160u l=0.3u ng=16 $ matches xmip
 
 * folded cascode
 xmsp xp CTL VSSA VSSA sg13_lv_nmos w=116u l=0.5u ng=24 $ 230 uA, 110 uA left for the branch
