@@ -85,8 +85,8 @@ let reached = vector(5) * 0
 let distance = 1
 let pass = 0
 
-* step each hold by its remaining error, six passes at most
-while pass < 6
+* step each hold by its remaining error, twelve passes at most
+while pass < 12
   let value = hold[0]
   alter vh1p dc = $&value
   let value = hold[1]

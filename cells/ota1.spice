@@ -41,10 +41,10 @@ xmtm tm vbp VDDA VDDA sg13_lv_pmos w=440u l=1u ng=44 $ matches xmtp
 
 * input chopper, straight while CHB is high
 * The gates sit near VCMI, so NMOS alone passes them.
-xchi1 INP CHB gp VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ 0.1 ns with the pair's gates, little charge
-xchi2 INN CHB gn VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xchi3 INP CH gn VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xchi4 INN CH gp VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchi1 INP CHB gp VSSA sg13_lv_nmos w=10u l=0.13u ng=2 $ wide for its thermal noise, 0.2 ns with the pair's gates
+xchi2 INN CHB gn VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xchi3 INP CH gn VSSA sg13_lv_nmos w=10u l=0.13u ng=2
+xchi4 INN CH gp VSSA sg13_lv_nmos w=10u l=0.13u ng=2
 
 * fold chopper, pair and sinks against the NMOS cascodes
 xchf1 xp CHB cp VSSA sg13_lv_nmos w=20u l=0.13u ng=4 $ about 3 mV at 110 uA and ss_cold

@@ -27,8 +27,9 @@ FINE_POINTS = 30000
 
 # Device groups by instance path
 CHOPPED = re.compile(r"xinteg1\.xota1\.")
-# Off switches on the summing nodes, whose every noise part is a current there
-SUMMING_SWITCHES = re.compile(r"xinteg1\.xri[pn]\.")
+# Switches that are off in phi2 and reach the summing nodes, the reset switches directly and the
+# top-plate switches through the phi2 switch. Every noise part of theirs is a current there.
+SUMMING_SWITCHES = re.compile(r"xinteg1\.x(ri|t1)[pn]\.")
 # Gate-tunnelling and junction shot noise parts, which are currents wherever they sit
 CURRENT_PARTS = ("_igs", "_igd", "_ibs", "_ibd")
 class NoiseError(Exception):

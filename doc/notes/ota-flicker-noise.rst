@@ -4,21 +4,26 @@ OTA1 flicker noise
 What failed
 -----------
 
-The noise bench estimated 259 uVrms at tt for a conversion, against a
-limit of 60 uVrms. Almost all of it is the low-frequency part of the
-first-integrator transfer noise.
+The noise bench estimated 232 to 498 uVrms for a conversion over the corners at 85 C, against a
+limit of 60 uVrms. Almost all of it was the low-frequency part of the first-integrator transfer
+noise.
 
 Cause
 -----
 
-At 1 Hz the phi2 output density is 33 uV/sqrt(Hz). The NMOS sinks of the
-folded cascode give as much of it as the PMOS input pair, both as flicker
-noise. Near 100 Hz the gate current noise of the input pair and the noise
-of the phi2 switches of the integrator reach about the level of the pair's
-flicker noise.
+Two causes added up. OTA1's offset and flicker noise enter every transfer and reach the decoded
+value with a DC weight of 3.22, and no input-pair area that fits brings that under the row. The
+estimate also read the phi2 output of an integrator held by 1 Gohm. Gate-tunnelling and junction
+shot noise at the summing nodes integrates on Ci there without limit below about 1 kHz, and the
+estimate counted it as sampled voltage noise, which the reset of every frame prevents.
 
 Fix
 ---
 
-Open. The input pair needs several times its present gate area, and the
-sinks need a longer channel and a lower gm against the input pair.
+OTA1 is chopped once a clock in phi1, at its input gates, at the fold nodes and at the sources of
+its PMOS cascodes. The DC weight of its offset and flicker noise falls to 5402/435120 = 0.0124.
+The estimate splits the output noise by device and part. OTA1's own devices go through the
+chopped weights, every current part (gate and junction shot noise, and every part of the off
+reset switches on the summing nodes) goes through the charge it leaves on Ci over the frame, and
+the rest goes through the plain weights. With these, the noise bench gave 57.4 uVrms at ss,
+1.08 V and 85 C, of which OTA1's white noise is 50.2 uVrms.
