@@ -1,13 +1,20 @@
-# Sequencer for d_cosim
+# Sequencer netlist
 
 RTL_BUILD := build/rtl
-SEQUENCER_VVP := $(RTL_BUILD)/sequencer.vvp
-SEQUENCER_SOURCES := rtl/sequencer.sv rtl/sequencer_cosim.sv
+SEQUENCER_NETLIST := benches/include/sequencer.spice
+SEQUENCER_BUILT := $(RTL_BUILD)/sequencer.spice
+SEQUENCER_SOURCES := rtl/sequencer.sv scripts/sequencer_netlist.py
 
-.PHONY: rtl
-rtl: $(SEQUENCER_VVP)
+.PHONY: rtl sequencer-netlist
 
-# Compile the wrapper as top
-$(SEQUENCER_VVP): $(SEQUENCER_SOURCES)
-	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(SEQUENCER_SOURCES)
+# Fail on a committed netlist that the RTL no longer gives
+rtl: $(SEQUENCER_BUILT)
+	@cmp -s $(SEQUENCER_BUILT) $(SEQUENCER_NETLIST) || { echo "rtl: $(SEQUENCER_NETLIST) differs from $(SEQUENCER_BUILT); run make sequencer-netlist"; exit 1; }
+
+# Synthesise the sequencer into XSPICE primitives
+$(SEQUENCER_BUILT): $(SEQUENCER_SOURCES)
+	python3 scripts/sequencer_netlist.py $@
+
+# Renew the committed netlist
+sequencer-netlist: $(SEQUENCER_BUILT)
+	cp $(SEQUENCER_BUILT) $(SEQUENCER_NETLIST)

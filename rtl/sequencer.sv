@@ -13,7 +13,8 @@ module sequencer (
     output logic       swin,
     output logic       pwin,
     output logic       bitvalid,
-    output logic       clk_en
+    output logic       clk_en,
+    output logic       chop
 );
 
     typedef enum logic [2:0] {
@@ -121,6 +122,14 @@ module sequencer (
     always_ff @(negedge clk or posedge pd) begin
         if (pd) bitvalid <= 1'b0;
         else    bitvalid <= fwin | swin | pwin;
+    end
+
+    // OTA1 chopper state
+    // It is low in both reset clocks, so every frame starts its chopping from the same sign.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)                        chop <= 1'b0;
+        else if (state_next == RESET)  chop <= 1'b0;
+        else                           chop <= ~chop;
     end
 
     // Clock enable

@@ -15,10 +15,11 @@ module sequencer_tb;
     logic       pd = 1'b0;
     logic       start = 1'b0;
     logic [5:0] gap = 6'd8;
-    logic       rst1, rst23, fwin, swin, pwin, bitvalid, clk_en;
+    logic       rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop;
 
     int failures = 0;
     int unknown_outputs = 0;
+    int chop_failures = 0;
 
     sequencer dut (.*);
 
@@ -32,8 +33,8 @@ module sequencer_tb;
 
     // Count unknown outputs
     task automatic check_known(input string where);
-        logic [6:0] outputs;
-        outputs = {rst1, rst23, fwin, swin, pwin, bitvalid, clk_en};
+        logic [7:0] outputs;
+        outputs = {rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop};
         if ($isunknown(outputs)) begin
             unknown_outputs++;
             $display("FAIL at %0.1f ns: unknown output %b %s", $realtime, outputs, where);
@@ -80,14 +81,21 @@ module sequencer_tb;
     int    lengths[MAX_RUNS];
     int    run_count;
     int    bit_count;
+    logic  first_chop;
     task automatic record_frame(input int clocks);
         string name;
+        logic  chop_before;
         run_count = 0;
         bit_count = 0;
+        first_chop = 1'bx;
+        chop_before = 1'bx;
         repeat (clocks) begin
             @(negedge clk);
             name = mode_name(rst1, rst23, fwin, swin, pwin);
             if (bitvalid) bit_count++;
+            check_chop(name, chop_before);
+            if (name == "F" && first_chop === 1'bx) first_chop = chop;
+            chop_before = chop;
             if (run_count > 0 && runs[run_count - 1] == name)
                 lengths[run_count - 1]++;
             else if (run_count < MAX_RUNS) begin
@@ -95,6 +103,20 @@ module sequencer_tb;
                 lengths[run_count] = 1;
                 run_count++;
             end
+        end
+    endtask
+
+    // Check the chopper state of a clock
+    // It is low in the reset clocks and toggles in each clock outside them.
+    task automatic check_chop(input string name, input logic chop_before);
+        if (name == "RESET") begin
+            if (chop !== 1'b0) begin
+                chop_failures++;
+                fail("chop not low in a reset clock");
+            end
+        end else if (chop_before !== 1'bx && chop !== ~chop_before) begin
+            chop_failures++;
+            fail($sformatf("chop did not toggle in a %s clock", name));
         end
     endtask
 
@@ -122,6 +144,7 @@ module sequencer_tb;
         for (int i = 0; i < run_count; i++)
             seen = {seen, $sformatf(" %s:%0d", runs[i], lengths[i])};
         $display("gap %0d:%s", gap_clocks, seen);
+        $display("gap %0d: chop %b in the first F clock", gap_clocks, first_chop);
         if (run_count != expected_count) begin
             fail($sformatf("gap %0d: %0d mode runs, expected %0d", gap_clocks, run_count,
                            expected_count));
@@ -163,6 +186,7 @@ module sequencer_tb;
         #1 check_known("after release");
         if (clk_en !== 1'b1) fail("clk_en low after the first edge out of power-down");
         if ({rst1, rst23, fwin, swin, pwin, bitvalid} !== 6'b0) fail("not idle after reset");
+        if (chop !== 1'b1) fail("chop did not toggle at the first edge out of power-down");
 
         $display("frame with gap 8");
         run_frame(8);
@@ -197,11 +221,11 @@ module sequencer_tb;
         pd = 1'b1;
         #1;
         check_known("in power-down");
-        if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en} !== 7'b0)
-            fail("power-down does not force idle and clk_en low");
+        if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop} !== 8'b0)
+            fail("power-down does not force idle, clk_en and chop low");
         repeat (3) @(posedge clk);
         #1;
-        if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en} !== 7'b0)
+        if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop} !== 8'b0)
             fail("outputs move in power-down");
         #10 pd = 1'b0;
         @(posedge clk);
@@ -214,6 +238,7 @@ module sequencer_tb;
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("chop_failures = %0d", chop_failures);
         $finish;
     end
 

@@ -47,3 +47,11 @@ def test_phase_counts_and_order(bench_log):
 
 def test_no_unknown_output(bench_log):
     assert figure(bench_log, "unknown_outputs") == 0
+
+
+def test_chopper_state(bench_log):
+    starts = re.findall(r"^gap (\d+): chop (\S+) in the first F clock$", bench_log, re.MULTILINE)
+    assert [gap for gap, _ in starts] == ["8", "0", "63"], f"chop start lines: {starts}"
+    values = {value for _, value in starts}
+    assert values <= {"0", "1"} and len(values) == 1, f"chop starts differ between frames: {starts}"
+    assert figure(bench_log, "chop_failures") == 0

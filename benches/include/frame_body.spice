@@ -9,7 +9,7 @@
 .csparam tlastp = {(nstart + 238.75)*tclk}
 .csparam vsupply = {vdd}
 .csparam tmax = 2n
-.options method=trap delmin=1e-22
+.options method=trap
 
 .control
 * keep the analog truncation tolerance, which XSPICE would cut to 1
