@@ -39,11 +39,8 @@ FLOPS = {
     "$_DFF_NP1_": ("neg", "set"),
 }
 
-# Ramp the mode levels in 1 ns. With 0.3 ns ramps, frames stopped with "timestep too small" at
-# CLK edges, and the drivers latch every level long after it settles.
 MODELS = """\
 .model seq_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
-.model seq_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
 .model seq_and d_and(rise_delay=100p fall_delay=100p input_load=0)
 .model seq_nand d_nand(rise_delay=100p fall_delay=100p input_load=0)
 .model seq_or d_or(rise_delay=100p fall_delay=100p input_load=0)
@@ -198,14 +195,23 @@ def netlist(module):
     lines += [
         "",
         "* Drive the mode levels",
-        f"aseq_out [{' '.join(outputs)}]",
-        f"+ [{' '.join(pin for _, pin in OUTPUTS)}] seq_dac",
+        "* Each level has a bridge of its own with an edge 20 ps longer than the last. Levels that",
+        "* shared one bridge ended their ramps on the same analog breakpoint, and frames stopped",
+        "* there with timestep too small.",
+    ]
+    for count, (out, (_, pin)) in enumerate(zip(outputs, OUTPUTS)):
+        lines.append(f"aseq_out{count} [{out}] [{pin}] seq_dac{count}")
+    lines += [
         "",
         "* Models",
         "* A mode level crosses VDDD/2 about 0.36 ns after CLK does: 10 ps in the input bridge,",
-        "* 200 ps from clock to flop output and half of the 0.3 ns output edge.",
+        "* 200 ps from clock to flop output and half of its 0.3 to 0.44 ns output edge.",
         MODELS.rstrip("\n"),
     ]
+    for count in range(len(outputs)):
+        edge = 300 + 20 * count
+        lines.append(f".model seq_dac{count} dac_bridge(out_low=0 out_high={{vddd}} out_undef={{vddd/2}}"
+                     f" t_rise={edge}p t_fall={edge}p)")
     return "\n".join(lines) + "\n", len(gates), len(flops)
 
 
