@@ -6,7 +6,10 @@ BENCH ?= frame
 
 include mk/rtl.mk
 
-.PHONY: all test signoff sim conversion frame gain wake power_down ota1_dc noise loop bias_start clean
+# KLayout's Python, or KLayout itself with the kit's macros
+LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
+
+.PHONY: all test signoff sim conversion audit switches frame gain wake power_down ota1_dc noise loop bias_start layout integ1 plots clean
 
 all: rtl
 
@@ -24,10 +27,46 @@ sim: rtl
 
 # One conversion of -0.3 V at the typical corner
 conversion: rtl
-	signoff sim $(CONFIG) frame --corner tt --at diff=-0.3,common=0
+	signoff sim $(CONFIG) frame --corner tt --at diff=-0.3 --at common=0
 
 frame gain wake power_down ota1_dc noise loop bias_start: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Charge audit of the first integrator, one frame's input windows
+DIFF ?= 0.3
+audit: rtl
+	signoff sim benches/charge_audit.toml charge_audit --corner $(CORNER) --at diff=$(DIFF) --at common=0 --out build/audit
+
+# Switch table at ss_cold and tt, written to doc/switches.rst
+switches:
+	python3 scripts/switch_table.py
+
+# First integrator layout and its sign-off
+layout:
+	$(LAYOUT_RUN) layout/integ1.py
+
+integ1: layout
+	signoff run signoff/integ1.toml
+
+# Pictures for the documents
+plots: layout
+	$(LAYOUT_RUN) layout/integ1_plot.py
+
+# Crossed corners, run by hand and never by CI
+# Use make -j2 crossed to keep to two ngspice runs at a time.
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_1v32 ff_hot_1v08 ff_cold ss_cold_rc_bcs ff_hot_rc_wcs
+CROSSED_BENCHES := bias_start loop ota1_dc comparator clockgen power_down noise clocks20
+# The noise bench moves to 85 C by its row, so at ff_cold it would repeat ff_hot.
+CROSSED_RUNS := $(filter-out crossed/ff_cold/noise,$(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),crossed/$(corner)/$(bench))))
+
+.PHONY: crossed $(CROSSED_RUNS)
+
+crossed: $(CROSSED_RUNS)
+
+$(CROSSED_RUNS): crossed/%: rtl
+	signoff sim $(CROSSED_CONFIG) $(notdir $*) -j 1 --corner $(patsubst %/,%,$(dir $*)) \
+		$(if $(filter ota1_dc,$(notdir $*)),--samples 2) --out build/run/crossed_$(subst /,_,$*)
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ rinn inn_in INN 1k
 .include benches/include/frame_sources.spice
 
 .csparam tend = {tend}
-.options method=trap delmin=1e-22
+.options method=trap
 
 .control
 set xtrtol=7

@@ -3,7 +3,7 @@ Slice run of twenty clocks
 .include cells/slice.spice
 .include benches/include/sequencer.spice
 
-* CPU time of twenty F clocks, for the run table
+* twenty F clocks of a +0.3 V conversion
 .param diff = 0.3
 .param common = 0
 .param nstart = 4
@@ -17,5 +17,126 @@ rinp inp_in INP 1k
 vinn inn_in 0 pwl(0 {0.6 - (common + diff/2)/2} {tswap} {0.6 - (common + diff/2)/2} {tswap + 10n} {0.6 - (common - diff/2)/2})
 rinn inn_in INN 1k
 
-.include benches/include/frame_body.spice
+.include benches/include/frame_sources.spice
+
+.csparam tend = {tend}
+.csparam tclock = {tclk}
+.csparam tframe0 = {nstart*tclk}
+.csparam tfirst = {(nstart + 3.75)*tclk}
+.csparam vsupply = {vdd}
+.csparam vlogic = {vddd}
+.csparam tmax = 2n
+.options method=trap
+
+.control
+* keep the analog truncation tolerance, which XSPICE would cut to 1
+set xtrtol=7
+save v(clk) v(y) i(vdda) v(xslice.s1p) v(xslice.s1n) v(xslice.qp) v(xslice.qn)
++ v(xslice.v1p) v(xslice.v1n) v(xslice.lat) v(xslice.t1) v(xslice.t2) v(xslice.sf)
+tran 0.2n $&tend 0 $&tmax uic
+
+* analog power after the frame start
+meas tran idda avg i(vdda) from=$&tframe0 to=$&tend
+let power_mw = -idda * vsupply * 1e3
+echo "power_mw = $&power_mw"
+
+* summing-node common mode at the first F transfer
+meas tran sum_f_p find v(xslice.s1p) at=$&tfirst
+meas tran sum_f_n find v(xslice.s1n) at=$&tfirst
+let sum_cm_mv = (sum_f_p + sum_f_n) * 500
+echo "sum_cm_mv = $&sum_cm_mv"
+
+* count the driver and comparator clock edges after the frame start
+* The switch gates start from zero under uic and can pulse once while the supplies ramp.
+let logic_half = 0.5 * vlogic
+let analog_half = 0.5 * vsupply
+let n = length(time)
+let last = n - 1
+let prev = n - 2
+let running = time gt tframe0
+let after = running[0,$&prev]
+let high = v(xslice.lat) gt logic_half
+let upper = high[1,$&last]
+let lower = high[0,$&prev]
+let lat_clocks = floor(mean((upper gt lower) * after) * (n - 1) + 0.5)
+let high = v(xslice.sf) gt logic_half
+let upper = high[1,$&last]
+let lower = high[0,$&prev]
+let f_samples = floor(mean((upper gt lower) * after) * (n - 1) + 0.5)
+let high = v(xslice.t1) gt logic_half
+let upper = high[1,$&last]
+let lower = high[0,$&prev]
+let t1_falls = floor(mean((upper lt lower) * after) * (n - 1) + 0.5)
+echo "lat_clocks = $&lat_clocks"
+echo "f_samples = $&f_samples"
+if f_samples < 2
+  echo clocks20: the F switches did not run
+  quit 1
+end
+
+* time the phase gaps at the switch gates
+* The gap runs from the fall of T1 to the next rise of T2, and the lag from the fall of T1 to
+* the next fall of SF, which must stay positive for bottom-plate sampling.
+let gap_ns = 1e3
+let sf_lag_ns = 1e3
+let k = 1
+while k < t1_falls
+  meas tran t1_fall when v(xslice.t1)=$&logic_half fall=$&k td=$&tframe0
+  meas tran t2_rise when v(xslice.t2)=$&logic_half rise=1 td=$&t1_fall
+  let this_gap = 1e9 * (t2_rise - t1_fall)
+  let gap_ns = (this_gap lt gap_ns) * this_gap + (this_gap ge gap_ns) * gap_ns
+  let k = k + 1
+end
+let k = 1
+while k <= f_samples
+  meas tran sf_fall when v(xslice.sf)=$&logic_half fall=$&k td=$&tframe0
+  let t_back = sf_fall - 0.5*tclock
+  meas tran t1_before when v(xslice.t1)=$&logic_half fall=1 td=$&t_back
+  let this_lag = 1e9 * (sf_fall - t1_before)
+  let sf_lag_ns = (this_lag lt sf_lag_ns) * this_lag + (this_lag ge sf_lag_ns) * sf_lag_ns
+  let k = k + 1
+end
+echo "gap_ns = $&gap_ns"
+echo "sf_lag_ns = $&sf_lag_ns"
+
+* read the decisions and the summer output over the F window
+* The summer output is read 0.3 ns before the comparator clock rises, while its plates still
+* hang on V1. Its gain is the least-squares ratio to the V1 difference.
+meas tran sf_first when v(xslice.sf)=$&logic_half rise=1 td=$&tframe0
+let decisions = 0
+let ones = 0
+let undecided = 0
+let sum_qv = 0
+let sum_vv = 0
+let k = 1
+while k <= lat_clocks
+  meas tran lat_rise when v(xslice.lat)=$&logic_half rise=$&k td=$&tframe0
+  let t_read = lat_rise - 0.3n
+  let t_decided = lat_rise + 0.5*tclock
+  if lat_rise > sf_first
+    if t_decided < tend
+      meas tran y_level find v(y) at=$&t_decided
+      meas tran q_p find v(xslice.qp) at=$&t_read
+      meas tran q_n find v(xslice.qn) at=$&t_read
+      meas tran v1_p find v(xslice.v1p) at=$&t_read
+      meas tran v1_n find v(xslice.v1n) at=$&t_read
+      let decisions = decisions + 1
+      let ones = ones + (y_level gt analog_half)
+      let undecided = undecided + (abs(y_level - analog_half) lt 0.25*vsupply)
+      let sum_qv = sum_qv + (q_p - q_n)*(v1_p - v1_n)
+      let sum_vv = sum_vv + (v1_p - v1_n)*(v1_p - v1_n)
+    end
+  end
+  let k = k + 1
+end
+if sum_vv <= 0
+  echo clocks20: V1 did not move
+  quit 1
+end
+let summer_gain = sum_qv / sum_vv
+echo "decisions = $&decisions"
+echo "ones = $&ones"
+echo "undecided = $&undecided"
+echo "summer_gain = $&summer_gain"
+.endc
 .end

@@ -3,8 +3,8 @@ Slice frame conversion
 .include cells/slice.spice
 .include benches/include/sequencer.spice
 
-* start 6 clocks in, 0.3 us after power-down release
-.param nstart = 6
+* start 16 clocks in, 1 us after power-down release, when VCMO and VCMI have settled
+.param nstart = 16
 .param tpdrel = 100n
 .param tend = {(nstart + 241) * 67.5676n}
 .param tswap = {(nstart + 47) * 67.5676n}

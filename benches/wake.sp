@@ -3,11 +3,6 @@ Slice wake-up conversion
 .include cells/slice.spice
 .include benches/include/sequencer.spice
 
-* extracted first integrator
-* The row is defined on the drawn and extracted first integrator, so the deck stops here while
-* that netlist is missing rather than pass on the schematic.
-.include build/extracted/integ1.spice
-
 * +0.3 V frame that starts 2 us after power-down release
 .param diff = 0.3
 .param common = 0

@@ -13,20 +13,20 @@ xcrp crc crpo cap_cmim w=3.65u l=3.65u $ 20 fF, a 3.4 Mohm switched load per sid
 xcrm crc crmo cap_cmim w=3.65u l=3.65u
 
 * phase 1 to the references
-xs1c crc PH1 VNOM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs1pn crpo PH1 VCMO VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs1pp crpo PH1B VCMO VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xs1mn crmo PH1 VCMO VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs1mp crmo PH1B VCMO VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xs1c crc PH1 VNOM VSSA sg13_lv_nmos w=1u l=0.13u ng=1  $ VNOM near 0.3 V, NMOS alone
+xs1pn crpo PH1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u ng=2  $ mid-rail at ss_cold, the refresh capacitor still settles in each phase
+xs1pp crpo PH1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xs1mn crmo PH1 VCMO VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+xs1mp crmo PH1B VCMO VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 
 * phase 2 to the outputs
-xs2c crc PH2 CTL VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2pn crpo PH2 OUTP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2pp crpo PH2B OUTP VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xs2mn crmo PH2 OUTN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2mp crmo PH2B OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xs2c crc PH2 CTL VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xs2pn crpo PH2 OUTP VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+xs2pp crpo PH2B OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xs2mn crmo PH2 OUTN VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+xs2mp crmo PH2B OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 
 * reset preset and power-down clamp
-xsr CTL RST VNOM VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xsr CTL RST VNOM VSSA sg13_lv_nmos w=3u l=0.13u ng=1  $ presets the control node within the two reset clocks
 xpd CTL PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends cmfb

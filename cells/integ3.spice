@@ -3,16 +3,16 @@
 + U1 U1B U1D U1DB U2 U2B U2D U2DB R23 R23B
 
 * input to bottom plates in phi1
-xinpn BOTP U1D VINP VSSA sg13_lv_nmos w=3u l=0.13u  $ 0.25 pF, tau well under 1 ns at tt
-xinpp BOTP U1DB VINP VDDA sg13_lv_pmos w=6u l=0.13u ng=2
-xinnn BOTN U1D VINN VSSA sg13_lv_nmos w=3u l=0.13u
-xinnp BOTN U1DB VINN VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+xinpn BOTP U1D VINP VSSA sg13_lv_nmos w=16u l=0.13u ng=4  $ V2 near VCMO leaves both devices weak at ss_cold
+xinpp BOTP U1DB VINP VDDA sg13_lv_pmos w=32u l=0.13u ng=8
+xinnn BOTN U1D VINN VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xinnp BOTN U1DB VINN VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 
 * bottom plates to VCMO in phi2
-xcmpn BOTP U2D VCMO VSSA sg13_lv_nmos w=3u l=0.13u
-xcmpp BOTP U2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2
-xcmnn BOTN U2D VCMO VSSA sg13_lv_nmos w=3u l=0.13u
-xcmnp BOTN U2DB VCMO VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+xcmpn BOTP U2D VCMO VSSA sg13_lv_nmos w=16u l=0.13u ng=4  $ same levels as the input gate
+xcmpp BOTP U2DB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8
+xcmnn BOTN U2D VCMO VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xcmnp BOTN U2DB VCMO VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 
 * sampling capacitors
 xcsp TOPP BOTP cap_cmim w=12.91u l=12.91u  $ Cs2 0.25 pF, c2 = Cs2/Ci2
@@ -21,10 +21,10 @@ xcbp BOTP VSSA cparasitic c=15f  $ bottom plate and wire estimate
 xcbn BOTN VSSA cparasitic c=15f
 
 * top plates to VCMI in phi1, summing node in phi2
-xt1p TOPP U1 VCMI VSSA sg13_lv_nmos w=3u l=0.13u
-xt1n TOPN U1 VCMI VSSA sg13_lv_nmos w=3u l=0.13u
-xt2p TOPP U2 SUMP VSSA sg13_lv_nmos w=3u l=0.13u
-xt2n TOPN U2 SUMN VSSA sg13_lv_nmos w=3u l=0.13u
+xt1p TOPP U1 VCMI VSSA sg13_lv_nmos w=6u l=0.13u ng=2  $ near VCMI, small next to the gates in series
+xt1n TOPN U1 VCMI VSSA sg13_lv_nmos w=6u l=0.13u ng=2
+xt2p TOPP U2 SUMP VSSA sg13_lv_nmos w=6u l=0.13u ng=2
+xt2n TOPN U2 SUMN VSSA sg13_lv_nmos w=6u l=0.13u ng=2
 xctp TOPP VSSA cparasitic c=8f  $ wire estimate
 xctn TOPN VSSA cparasitic c=8f
 

@@ -118,5 +118,88 @@ the row says so and the part stands on the pending list (``signoff/pending``).
      - The drawn first integrator gets a configuration of kind analog with DRC, LVS and extraction,
        and the wake bench loads that extracted netlist at every corner and fails when it is missing
        or stale.
-     - Not built yet: the first-integrator layout is on the pending list, and the ``wake_up`` row
-       stays pending while it runs on the schematic.
+     - The first integrator is drawn by ``layout/integ1.py`` and signed off by
+       ``signoff/integ1.toml`` (DRC, LVS, capacitance extraction and its phase-margin row). Its
+       layout key in ``signoff/slice.toml`` makes every slice bench, the wake bench among them,
+       simulate the extracted netlist of the GDS built in the same run.
+
+Review of the first transistor slice
+------------------------------------
+
+The first transistor slice was run whole under the sign-off and read as netlists, and one reviewer
+worked the revised plan by hand. The findings below were numbered 12 to 19 in that review. They
+are numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - OTA1 carried 25 uA in each folded branch and slewed through most of phi2. The slice decoded
+       -0.3 V and +0.3 V with a gain of 1.0185, an error of 1.845 % against the 1 % row.
+     - serious
+     - OTA1 was re-biased to a 240 uA tail and 110 uA a branch. A charge audit of integrator 1
+       compares every transfer with (Cs/Ci)(u - Vref s).
+     - ``gain_error`` row at tt. The charge audit (``make audit``, ``scripts/charge_audit.py`` with
+       its tests) found 1.5 % more charge on the large steps of the first OTA1 and 0.017 % between
+       the two steps after the re-bias.
+   * - 15
+     - Transmission gates near mid-rail reach several kohm at ss, 1.08 V and -40 C, and the -0.3 V
+       conversion decoded 135.8 mV off at ss_cold.
+     - serious
+     - Every switch is sized from its worst on-resistance at ss_cold over the levels that it
+       passes. Zero-sample, reset, DAC and summer switches settle at least 10 time constants.
+     - ``doc/switches.rst`` with ``make switches``, the ``conversion`` row at every corner and the
+       crossed-corner runs (``doc/crossed_corners.rst``).
+   * - 16
+     - OTA1's flicker noise entered every transfer with a DC weight of 3.22, and the estimate gave
+       232 to 498 uVrms against 60.
+     - serious
+     - OTA1 is chopped once a clock in phi1 at its input gates, fold nodes and PMOS cascode
+       sources. The DC weight of its offset and flicker noise falls to 0.0124.
+     - ``noise`` row at every corner at 85 C. The estimator's tests check the chopped weights'
+       DC sum of 5402/435120.
+   * - 17
+     - The estimate counted current noise on the summing nodes, integrated without limit on Ci by
+       an integrator held by 1 Gohm, as sampled voltage noise.
+     - serious
+     - The estimate groups the sources by device and part: OTA1's own devices through the chopped
+       weights, currents at the summing nodes through the charge they leave over the frame, and
+       the rest through the plain weights.
+     - ``tests/test_noise_post.py``: a white density gives its sum of squares, a 1/f density the
+       ratio of the chopped and plain weights, a white current its time integral, and a missing
+       or garbled spectrum fails.
+   * - 18
+     - The input sample cannot reach 10 time constants, because the 1 kohm source and the switch
+       junctions give a time constant of 3.0 to 3.6 ns at best.
+     - moderate
+     - The input sample settles at least 7 time constants of its whole RC, and its gates are sized
+       near their best width.
+     - ``doc/switches.rst`` and the ``conversion`` row at ss_cold.
+   * - 19
+     - A zero sample at VCMO = VDDA/2 moves the summing nodes' common mode by up to 60 mV over the
+       P clocks, because VCMO differs from the reference's common mode at the supply corners.
+     - moderate
+     - In phi1 of every P clock the two bottom plates are shorted together.
+     - The frame bench prints the summing-node common mode at the first F, first P and last P
+       transfers (``sum_cm_mv``, ``sum_cm_first_p_mv``, ``sum_cm_last_p_mv``), and the
+       ``conversion`` row at ss_cold and ff_hot.
+   * - 20
+     - The d_cosim co-simulation of the sequencer cannot roll Icarus back after a rejected step, and
+       the ff_hot frame was void.
+     - serious
+     - The sequencer is synthesised from its RTL into XSPICE primitives, which back up with every
+       rejected step.
+     - ``tests/test_sequencer_netlist.py`` compares the netlist with the RTL clock by clock for
+       GAP of 0, 8 and 63, a START in a frame and PD in a frame. The ``conversion`` row at ff_hot.
+   * - 21
+     - A frame took about 31 CPU minutes, because a transient without a maximum step steps at its
+       print step, and the whole sign-off took 314 CPU minutes.
+     - serious
+     - The frame decks set their largest step to 2 ns on purpose.
+     - The run table in the README and the CI time.

@@ -29,6 +29,18 @@ def project_text(relative):
         return stream.read().replace("$ROOT", ROOT)
 
 
+def inline_benches(text):
+    """Replace each include of a bench file by its text, nested ones too."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("benches/"):
+            lines.append(inline_benches(project_text(fields[1])))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def write_deck(folder, diff):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -37,7 +49,7 @@ def write_deck(folder, diff):
         line = f".include {include}"
         if line not in deck:
             raise BenchError(f"benches/frame.sp no longer includes {include}")
-        deck[deck.index(line)] = project_text(include)
+        deck[deck.index(line)] = inline_benches(project_text(include))
     lines = [
         f"Gain frame at {diff:+.1f} V",
         f".include {header}",
@@ -50,6 +62,11 @@ def write_deck(folder, diff):
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")
     return path
+
+
+def error_line(line):
+    text = line.lower()
+    return "error" in text or "timestep too small" in text or "aborted" in text
 
 
 def vddd():
@@ -72,12 +89,17 @@ def main():
         runs[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
 
     # Wait for both
+    # ngspice exits 0 after an aborted transient too, so its log is read for error lines.
     failed = []
     for name, (process, log) in runs.items():
         code = process.wait()
         log.close()
         print(f"{name} frame finished with exit code {code}", flush=True)
-        if code != 0:
+        with open(os.path.join(work, name, "run.log")) as stream:
+            errors = [line.strip() for line in stream if error_line(line)]
+        for line in errors[:3]:
+            print(f"{name} frame: {line}", flush=True)
+        if code != 0 or errors:
             failed.append(name)
     if failed:
         raise BenchError("ngspice failed for " + ", ".join(failed))

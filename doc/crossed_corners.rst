@@ -1,0 +1,406 @@
+Crossed corners
+===============
+
+The slice is signed off at four locked corners: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C
+with resistors, capacitors and HBTs at wcs (ss_cold), ss at 1.08 V and 85 C at wcs (ss_hot), and
+ff at 1.32 V and 85 C at bcs (ff_hot). The specification lets the supply run from 1.08 to 1.32 V
+and the temperature from -40 to 85 C, so process, supply and temperature can also meet in
+combinations that no locked corner covers. Each block's shortest bench was run once at five of
+these crossings. The runs are not part of CI, and they change no locked corner or limit.
+
+Crossings
+---------
+
+Every crossing sets the digital supply ``vddd`` to the analog supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - HBT
+   * - ss_cold_1v32
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+     - wcs
+   * - ff_hot_1v08
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - bcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - bcs
+   * - ss_cold_rc_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - wcs
+   * - ff_hot_rc_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+     - bcs
+
+Running the set
+---------------
+
+``benches/crossed.toml`` includes the sign-off configuration and adds the five crossings and
+three benches that have no row: the comparator (``benches/comparator.sp``), the clock generator
+(``benches/clockgen.sp``) and a 27-clock run of the whole slice (``benches/clocks20.sp``), which
+exercises the switch drivers and the summer. ``make -j2 crossed`` runs every bench at every
+crossing, one ngspice thread a run, and leaves each run in ``build/run/crossed_CROSSING_BENCH``.
+You start it by hand, and CI never runs it. To run one bench at one crossing, type for example::
+
+   signoff sim benches/crossed.toml loop -j 1 --corner ff_cold --out build/run/crossed_ff_cold_loop
+
+The OTA1 gain bench runs two mismatch samples with the fixed seeds of signoff. The noise bench
+runs at 85 C by its row, so at a cold crossing it keeps the crossing's devices, supply, resistors
+and capacitors and moves to 85 C. At ff_cold this is exactly the locked ff_hot corner, so that run
+was left out. The frame, gain and wake benches take about 25 minutes of CPU each and were not run
+at any crossing.
+
+Criteria for benches without a row
+----------------------------------
+
+The comparator passes when all eight alternating 1 mV decisions have the right sign. The clock
+generator passes when both gaps between phi1 and phi2 are at least 3 ns, the margin that its
+delays were sized for (see the note "Clock generator non-overlap gap"). The slice run passes when
+the drivers deliver 23 comparator clocks and 20 F samples after the frame start, the fall of T1
+leads the rise of T2 and the fall of SF in every clock, and no decision is left undecided half a
+clock after the comparator is clocked. The number of ones and the summer's gain from V1 to the
+comparator input are listed for comparison with tt.
+
+Results
+-------
+
+The runs were made on 2026-12-20 from the working tree on top of commit 432916e, and later
+df824b3. The first integrator, summer, CMFB and sequencer files changed while the set ran, so the
+power-down and 20-clock runs do not all share one netlist. The bias, comparator and clock
+generator cells did not change. The first integrator was drawn during the set, and the sign-off
+configuration then took it from its layout. The noise runs and the 20-clock runs at the crossings
+therefore simulate the first integrator extracted by Magic (capacitance only), while the 20-clock
+run at tt, the loop runs and the power-down runs use its schematic. Every other block is a
+schematic. The CPU time is that of the whole ``signoff sim`` command, with both mismatch samples
+for the OTA1 gain bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 40 22 12 8
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Limit
+     - Result
+     - CPU (s)
+   * - bias_start
+     - ss_cold_1v32
+     - settle 0.068 us, ramp ratio 1.00
+     - at most 2 us, at least 0.95
+     - pass
+     - 6
+   * - bias_start
+     - ff_hot_1v08
+     - settle 0.078 us, ramp ratio 1.00
+     - at most 2 us, at least 0.95
+     - pass
+     - 6
+   * - bias_start
+     - ff_cold
+     - settle 0.059 us, ramp ratio 1.00
+     - at most 2 us, at least 0.95
+     - pass
+     - 6
+   * - bias_start
+     - ss_cold_rc_bcs
+     - settle 0.092 us, ramp ratio 1.00
+     - at most 2 us, at least 0.95
+     - pass
+     - 6
+   * - bias_start
+     - ff_hot_rc_wcs
+     - settle 0.070 us, ramp ratio 1.00
+     - at most 2 us, at least 0.95
+     - pass
+     - 6
+   * - loop
+     - ss_cold_1v32
+     - phase margins 100.5, 93.2, 93.1 deg, CMFB 140.5, 100.7, 100.9 deg
+     - at least 60 deg, CMFB at least 45 deg
+     - pass
+     - 63
+   * - loop
+     - ff_hot_1v08
+     - phase margins 94.7, 94.4, 94.2 deg, CMFB 131.9, 105.0, 105.2 deg
+     - at least 60 deg, CMFB at least 45 deg
+     - pass
+     - 45
+   * - loop
+     - ff_cold
+     - phase margins 92.8, 93.9, 93.7 deg, CMFB 151.3, 106.0, 106.2 deg
+     - at least 60 deg, CMFB at least 45 deg
+     - pass
+     - 72
+   * - loop
+     - ss_cold_rc_bcs
+     - phase margins 93.4, 99.7, 99.8 deg, CMFB 126.5, 104.7, 105.2 deg
+     - at least 60 deg, CMFB at least 45 deg
+     - pass
+     - 67
+   * - loop
+     - ff_hot_rc_wcs
+     - phase margins 93.7, 93.5, 93.3 deg, CMFB 121.8, 101.5, 101.7 deg
+     - at least 60 deg, CMFB at least 45 deg
+     - pass
+     - 66
+   * - ota1_dc
+     - ss_cold_1v32
+     - gain 44.72 and 75.17 dB, over the swing 32.66 and 74.15 dB
+     - at least 60 dB, over the swing at least 54 dB
+     - miss (sample 1)
+     - 166
+   * - ota1_dc
+     - ff_hot_1v08
+     - gain 69.75 and 70.03 dB, over the swing 52.51 and 52.57 dB
+     - at least 60 dB, over the swing at least 54 dB
+     - miss (swing)
+     - 162
+   * - ota1_dc
+     - ff_cold
+     - gain 74.95 and 75.30 dB, over the swing 71.66 and 73.62 dB
+     - at least 60 dB, over the swing at least 54 dB
+     - pass
+     - 170
+   * - ota1_dc
+     - ss_cold_rc_bcs
+     - gain 68.59 and 69.96 dB, over the swing 66.65 and 68.04 dB
+     - at least 60 dB, over the swing at least 54 dB
+     - pass
+     - 151
+   * - ota1_dc
+     - ff_hot_rc_wcs
+     - gain 74.30 and 74.56 dB, over the swing 65.56 and 66.35 dB
+     - at least 60 dB, over the swing at least 54 dB
+     - pass
+     - 171
+   * - comparator
+     - tt
+     - decision 0.46 ns, sign errors 0, offset -0.5 mV
+     - no row
+     - pass
+     - 57
+   * - comparator
+     - ss_cold_1v32
+     - decision 0.47 ns, sign errors 0, offset -0.5 mV
+     - no row
+     - pass
+     - 56
+   * - comparator
+     - ff_hot_1v08
+     - decision 0.44 ns, sign errors 0, offset -0.5 mV
+     - no row
+     - pass
+     - 58
+   * - comparator
+     - ff_cold
+     - decision 0.28 ns, sign errors 0, offset +0.5 mV
+     - no row
+     - pass
+     - 56
+   * - comparator
+     - ss_cold_rc_bcs
+     - decision 1.01 ns, sign errors 0, offset -0.5 mV
+     - no row
+     - pass
+     - 54
+   * - comparator
+     - ff_hot_rc_wcs
+     - decision 0.29 ns, sign errors 0, offset -0.5 mV
+     - no row
+     - pass
+     - 53
+   * - clockgen
+     - tt
+     - gaps 4.89 and 4.89 ns, delayed-phase gap 3.26 ns, delay 1.63 ns
+     - no row
+     - pass
+     - 15
+   * - clockgen
+     - ss_cold_1v32
+     - gaps 5.69 and 5.69 ns, delayed-phase gap 3.77 ns, delay 1.92 ns
+     - no row
+     - pass
+     - 16
+   * - clockgen
+     - ff_hot_1v08
+     - gaps 4.14 and 4.14 ns, delayed-phase gap 2.78 ns, delay 1.36 ns
+     - no row
+     - pass
+     - 15
+   * - clockgen
+     - ff_cold
+     - gaps 3.74 and 3.74 ns, delayed-phase gap 2.52 ns, delay 1.22 ns
+     - no row
+     - pass
+     - 15
+   * - clockgen
+     - ss_cold_rc_bcs
+     - gaps 5.31 and 5.31 ns, delayed-phase gap 3.44 ns, delay 1.86 ns
+     - no row
+     - pass
+     - 15
+   * - clockgen
+     - ff_hot_rc_wcs
+     - gaps 5.32 and 5.32 ns, delayed-phase gap 3.63 ns, delay 1.70 ns
+     - no row
+     - pass
+     - 17
+   * - power_down
+     - ss_cold (locked)
+     - no operating point, run stopped before the transient
+     - at most 1 uA
+     - miss (bench)
+     - 46
+   * - power_down
+     - ss_cold_1v32
+     - no operating point, run stopped before the transient
+     - at most 1 uA
+     - miss (bench)
+     - 32
+   * - power_down
+     - ff_hot_1v08
+     - 0.457 uA
+     - at most 1 uA
+     - pass
+     - 209
+   * - power_down
+     - ff_cold
+     - 0.0061 uA
+     - at most 1 uA
+     - pass
+     - 239
+   * - power_down
+     - ss_cold_rc_bcs
+     - no operating point, run stopped before the transient
+     - at most 1 uA
+     - miss (bench)
+     - 35
+   * - power_down
+     - ff_hot_rc_wcs
+     - 0.495 uA
+     - at most 1 uA
+     - pass
+     - 215
+   * - noise
+     - ss_cold_1v32 at 85 C
+     - 167.7 uVrms (estimate from .noise)
+     - at most 60 uVrms
+     - miss (open row)
+     - 797
+   * - noise
+     - ff_hot_1v08
+     - 348.1 uVrms (estimate from .noise)
+     - at most 60 uVrms
+     - miss (open row)
+     - 897
+   * - noise
+     - ff_cold at 85 C
+     - not run, the same corner as ff_hot
+     - at most 60 uVrms
+     - not run
+     - 
+   * - noise
+     - ss_cold_rc_bcs at 85 C
+     - not run
+     - at most 60 uVrms
+     - not run
+     - 
+   * - noise
+     - ff_hot_rc_wcs
+     - not run
+     - at most 60 uVrms
+     - not run
+     - 
+   * - clocks20
+     - tt
+     - 23 clocks, 20 F samples, T1 to T2 gap 4.53 ns, SF lag 2.66 ns, 12 ones in 19 decisions, summer gain 0.479, 0.969 mW
+     - no row
+     - pass
+     - 188
+   * - clocks20
+     - ss_cold_1v32
+     - stopped at 1.453 us with timestep too small, after 17 clocks, 15 F samples, gap 5.10 ns, SF lag 2.87 ns, 8 ones in 14 decisions, summer gain 0.481
+     - no row
+     - miss (no convergence)
+     - 476
+   * - clocks20
+     - ff_hot_1v08
+     - 23 clocks, 20 F samples, gap 3.72 ns, SF lag 2.36 ns, 12 ones in 19 decisions, summer gain 0.478, 1.167 mW
+     - no row
+     - pass
+     - 456
+   * - clocks20
+     - ff_cold
+     - PENDING
+     - no row
+     - PENDING
+     - PENDING
+   * - clocks20
+     - ss_cold_rc_bcs
+     - PENDING
+     - no row
+     - PENDING
+     - PENDING
+   * - clocks20
+     - ff_hot_rc_wcs
+     - PENDING
+     - no row
+     - PENDING
+     - PENDING
+
+Failures
+--------
+
+No cell was changed. Each failure below lies in a bench, in OTA1, or in the known convergence
+problem of the whole-slice runs, and each stays a miss until its own fix lands.
+
+The power-down bench finds no operating point at any slow corner at -40 C, including the locked
+ss_cold, so it is a fault of the bench and not of the crossing. A copy of the bench that ramps the
+supplies and PD from zero and starts under uic read 0.010 uA at ss_cold_1v32 (run
+crossed_debug/uic_ss_cold_1v32, 199 s of CPU). The note "Power-down bench at slow and cold
+corners" gives the cause and the change the bench needs.
+
+OTA1 misses the gain rows at two crossings. At ss_cold_1v32 one of the two mismatch samples rings
+slowly through its OUTN gain booster, and at ff_hot_1v08 both samples lose the swing gain for lack
+of headroom in the output branches. The note "OTA1 gain at crossed corners" has the figures.
+
+The 27-clock slice run at ss_cold_1v32 stopped at 1.453 us with "timestep too small", during a
+falling CLK edge at 0.92 V. This is the failure that the note "Frame stops with timestep too
+small" describes, and its cause is still open. Up to that point the drivers, summer and
+comparator worked: 17 comparator clocks and 15 F samples ran with positive gaps, and no decision
+was left undecided. A second run that saved more nodes (run crossed_debug/c20probe_ss_cold_1v32)
+stopped at the same time point, with no node out of range.
+
+The noise row is open at every locked corner (see the pending list), and the crossings read 168
+and 348 uVrms against at most 60 uVrms. These figures are estimates from .noise.
+
+Not run
+-------
+
+The frame, gain and wake benches were not run at any crossing. The noise bench was not run at
+ss_cold_rc_bcs and ff_hot_rc_wcs, because each noise run takes 13 to 15 minutes of CPU, and at
+ff_cold because that run is the locked ff_hot corner. No locked corner was rerun apart from the
+tt runs of the comparator, the clock generator and the slice, and the ss_cold run of the
+power-down bench.
