@@ -57,7 +57,8 @@ plots: layout
 CROSSED_CONFIG := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_1v32 ff_hot_1v08 ff_cold ss_cold_rc_bcs ff_hot_rc_wcs
 CROSSED_BENCHES := bias_start loop ota1_dc comparator clockgen power_down noise clocks20
-# The noise bench moves to 85 C by its row, so at ff_cold it would repeat ff_hot.
+# The noise bench moves to 85 C by its row, so at ff_cold it would repeat ff_hot. It runs on the
+# schematic, because the estimate finds OTA1's devices by their hierarchical names.
 CROSSED_RUNS := $(filter-out crossed/ff_cold/noise,$(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),crossed/$(corner)/$(bench))))
 
 .PHONY: crossed $(CROSSED_RUNS)
@@ -66,7 +67,8 @@ crossed: $(CROSSED_RUNS)
 
 $(CROSSED_RUNS): crossed/%: rtl
 	signoff sim $(CROSSED_CONFIG) $(notdir $*) -j 1 --corner $(patsubst %/,%,$(dir $*)) \
-		$(if $(filter ota1_dc,$(notdir $*)),--samples 2) --out build/run/crossed_$(subst /,_,$*)
+		$(if $(filter ota1_dc,$(notdir $*)),--samples 2) $(if $(filter noise,$(notdir $*)),--schematic) \
+		--out build/run/crossed_$(subst /,_,$*)
 
 clean:
 	rm -rf build

@@ -90,8 +90,9 @@ df824b3. The first integrator, summer, CMFB and sequencer files changed while th
 power-down and 20-clock runs do not all share one netlist. The bias, comparator and clock
 generator cells did not change. The first integrator was drawn during the set, and the sign-off
 configuration then took it from its layout. The noise runs and the 20-clock runs at the crossings
-therefore simulate the first integrator extracted by Magic (capacitance only), while the 20-clock
-run at tt, the loop runs and the power-down runs use its schematic. Every other block is a
+therefore simulate the first integrator extracted by Magic (capacitance only), apart from the
+runs marked as schematic. The 20-clock run at tt, the loop runs and the power-down runs use its
+schematic. Every other block is a
 schematic. The CPU time is that of the whole ``signoff sim`` command, with both mismatch samples
 for the OTA1 gain bench.
 
@@ -304,32 +305,44 @@ for the OTA1 gain bench.
      - pass
      - 215
    * - noise
-     - ss_cold_1v32 at 85 C
-     - 167.7 uVrms (estimate from .noise)
+     - ss_cold_1v32 at 85 C, first integrator from its schematic
+     - 48.3 uVrms (estimate from .noise)
      - at most 60 uVrms
-     - miss (open row)
+     - met
+     - 58
+   * - noise
+     - ff_hot_1v08, first integrator from its schematic
+     - 52.7 uVrms (estimate from .noise)
+     - at most 60 uVrms
+     - met
+     - 51
+   * - noise
+     - ss_cold_rc_bcs at 85 C, first integrator from its schematic
+     - 53.6 uVrms (estimate from .noise)
+     - at most 60 uVrms
+     - met
+     - 63
+   * - noise
+     - ff_hot_rc_wcs, first integrator from its schematic
+     - 48.3 uVrms (estimate from .noise)
+     - at most 60 uVrms
+     - met
+     - 80
+   * - noise
+     - ss_cold_1v32 at 85 C, first integrator extracted
+     - 167.7 uVrms (estimate from .noise), OTA1 read as 0 uVrms
+     - at most 60 uVrms
+     - estimate not valid
      - 797
    * - noise
-     - ff_hot_1v08
-     - 348.1 uVrms (estimate from .noise)
+     - ff_hot_1v08, first integrator extracted
+     - 348.1 uVrms (estimate from .noise), OTA1 read as 0 uVrms
      - at most 60 uVrms
-     - miss (open row)
+     - estimate not valid
      - 897
    * - noise
      - ff_cold at 85 C
      - not run, the same corner as ff_hot
-     - at most 60 uVrms
-     - not run
-     - 
-   * - noise
-     - ss_cold_rc_bcs at 85 C
-     - not run
-     - at most 60 uVrms
-     - not run
-     - 
-   * - noise
-     - ff_hot_rc_wcs
-     - not run
      - at most 60 uVrms
      - not run
      - 
@@ -346,6 +359,12 @@ for the OTA1 gain bench.
      - miss (no convergence)
      - 476
    * - clocks20
+     - ss_cold_1v32, first integrator from its schematic (``--schematic``)
+     - stopped at 0.479 us with timestep too small, 5.6 ns after a rising CLK edge, before the first F sample
+     - no row
+     - miss (no convergence)
+     - 53
+   * - clocks20
      - ff_hot_1v08
      - 23 clocks, 20 F samples, gap 3.72 ns, SF lag 2.36 ns, 12 ones in 19 decisions, summer gain 0.478, 1.167 mW
      - no row
@@ -353,28 +372,28 @@ for the OTA1 gain bench.
      - 456
    * - clocks20
      - ff_cold
-     - PENDING
+     - 23 clocks, 20 F samples, gap 3.41 ns, SF lag 1.88 ns, 12 ones in 19 decisions, summer gain 0.478, 1.147 mW
      - no row
-     - PENDING
-     - PENDING
+     - pass
+     - 610
    * - clocks20
      - ss_cold_rc_bcs
-     - PENDING
+     - 23 clocks, 20 F samples, gap 4.67 ns, SF lag 3.47 ns, 12 ones in 19 decisions, summer gain 0.480, 0.563 mW
      - no row
-     - PENDING
-     - PENDING
+     - pass
+     - 444
    * - clocks20
      - ff_hot_rc_wcs
-     - PENDING
+     - 23 clocks, 20 F samples, gap 4.62 ns, SF lag 2.34 ns, 12 ones in 19 decisions, summer gain 0.481, 1.386 mW
      - no row
-     - PENDING
-     - PENDING
+     - pass
+     - 543
 
 Failures
 --------
 
-No cell was changed. Each failure below lies in a bench, in OTA1, or in the known convergence
-problem of the whole-slice runs, and each stays a miss until its own fix lands.
+No cell was changed. Each failure below lies in a bench or its script, in OTA1, or in the known
+convergence problem of the whole-slice runs, and each stays a miss until its own fix lands.
 
 The power-down bench finds no operating point at any slow corner at -40 C, including the locked
 ss_cold, so it is a fault of the bench and not of the crossing. A copy of the bench that ramps the
@@ -391,16 +410,26 @@ falling CLK edge at 0.92 V. This is the failure that the note "Frame stops with 
 small" describes, and its cause is still open. Up to that point the drivers, summer and
 comparator worked: 17 comparator clocks and 15 F samples ran with positive gaps, and no decision
 was left undecided. A second run that saved more nodes (run crossed_debug/c20probe_ss_cold_1v32)
-stopped at the same time point, with no node out of range.
+stopped at the same time point, with no node out of range. The same bench with the first
+integrator from its schematic (run crossed_ss_cold_1v32_clocks20_schematic) stopped earlier, at
+0.479 us, 5.6 ns after a rising CLK edge. The extracted layout is therefore not the cause, and the
+point of failure moves with the time points, as the note describes.
 
-The noise row is open at every locked corner (see the pending list), and the crossings read 168
-and 348 uVrms against at most 60 uVrms. These figures are estimates from .noise.
+The first noise runs at ss_cold_1v32 and ff_hot_1v08 read 168 and 348 uVrms (runs
+crossed_ss_cold_1v32_noise and crossed_ff_hot_1v08_noise), but neither is a valid estimate. They
+took the first integrator from its extracted netlist, whose devices carry flat names (X0, X1 and
+so on). The noise estimate finds OTA1's devices by their hierarchical name to apply the chopper,
+so it printed 0 uVrms for OTA1 and counted all of OTA1's noise, flicker included, as unchopped
+noise in the rest of the circuit. The runs took 13 to 15 minutes of CPU each, against about a
+minute on the schematic. Rerun with ``--schematic`` (runs crossed_CROSSING_noise_schematic), the
+four crossings read 48.3 to 53.6 uVrms and meet the row, though not the stretch row of 40 uVrms.
+``make crossed`` therefore runs the noise bench on the schematic. Every noise figure is an
+estimate from .noise.
 
 Not run
 -------
 
 The frame, gain and wake benches were not run at any crossing. The noise bench was not run at
-ss_cold_rc_bcs and ff_hot_rc_wcs, because each noise run takes 13 to 15 minutes of CPU, and at
-ff_cold because that run is the locked ff_hot corner. No locked corner was rerun apart from the
+ff_cold, because that run is the locked ff_hot corner. No locked corner was rerun apart from the
 tt runs of the comparator, the clock generator and the slice, and the ss_cold run of the
 power-down bench.

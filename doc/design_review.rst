@@ -120,8 +120,8 @@ the row says so and the part stands on the pending list (``signoff/pending``).
        or stale.
      - The first integrator is drawn by ``layout/integ1.py`` and signed off by
        ``signoff/integ1.toml`` (DRC, LVS, capacitance extraction and its phase-margin row). Its
-       layout key in ``signoff/slice.toml`` makes every slice bench, the wake bench among them,
-       simulate the extracted netlist of the GDS built in the same run.
+       layout key in ``signoff/slice.toml``, which would make the wake bench simulate the
+       extraction, is not given yet and stands on the pending list with its reason.
 
 Review of the first transistor slice
 ------------------------------------

@@ -59,3 +59,50 @@ Open. You can reproduce the failure in about 90 s of CPU: run the ff_hot frame d
 03be5d7 to 1 us, and it stops at 0.845 us. Look for the node whose Newton iteration fails at the
 falling CLK edge, in the clock generator, the drivers' latches or the comparator, before you
 change the bench's step control.
+
+Further runs
+------------
+
+Three faster repeat cases were found, each stopping within the first microsecond: the -0.3 V
+frame at ss_cold (at 210 ns), at ss_hot (139 ns) and at ff_hot (612 ns). With ngspice's debug
+output the run that stops at 210 ns reports "non-convergence, node pd is nan" at that point, so
+the Newton solution holds NaN there and the step is cut by eight until it falls under delmin,
+which ngspice sets to 1e-11 of the largest step. The last accepted steps before it are 0.5 to
+1.2 ns long and show no crowding of breakpoints. The internal gate nodes of the PSP devices and
+the C2 clock line alternate by about 1 mV from one time point to the next, the ringing of the
+trapezoidal rule on very stiff nodes.
+
+Each change below moved the point or rescued one repeat case, and none rescued all of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - largest step 1 ns
+     - a tt frame stopped at 6.9 us
+   * - largest step 0.2 ns (the first slice's control)
+     - a tt frame stopped at 11.0 us
+   * - Gear integration
+     - stopped at 2.1 us (tt) and 244 ns (ss_cold)
+   * - truncation tolerance 20 instead of 7
+     - ss_hot passed 1 us, ff_hot stopped at 710 ns
+   * - reltol 2e-3, or vntol and abstol looser
+     - stopped at 12 ns and 1.1 us
+   * - gmin 1e-10, rshunt 1e12, itl4 100, cshunt 1e-15
+     - stopped at the same point, or earlier
+   * - all rppd replaced by plain resistors
+     - stopped at 17 ns
+   * - one bridge a sequencer output, with 0.30 to 0.44 ns edges (kept)
+     - ss_cold and ff_hot repeat cases passed, whole frames then stopped at 139 ns (ss_hot),
+       612 ns (ff_hot) and 2.9 us (ss_cold)
+   * - 1 fs bridge edges
+     - ss_hot stopped at 615 ns
+   * - real_to_v outputs in place of the bridges
+     - ss_hot passed 1 us, ff_hot stopped at 575 ns
+
+A run of the ff_hot repeat case with the sequencer replaced by ideal sources passed 1 us, but
+only that one case was tried that way, and a frame needs the logic acting in ngspice. The failure therefore points at an interaction between the
+XSPICE bridges and the stiff PSP gate nodes, not at one block. The frame rows stay open until a
+frame runs through at every corner.
+

@@ -18,6 +18,7 @@ LVS cannot match an ideal element against the layout.
 Fix
 ---
 
-The estimates were removed from cells/integ1.spice once the block was drawn.
-Its real wiring now comes from the extracted netlist, which every slice bench
-simulates through the block's layout key in signoff/slice.toml.
+The estimates were removed from cells/integ1.spice once the block was drawn,
+and the extracted netlist carries the real wiring. The slice top keeps the
+estimates of the core's outputs and summing nodes for schematic runs, because
+the slice benches still load the schematic core.

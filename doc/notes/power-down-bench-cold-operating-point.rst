@@ -17,8 +17,8 @@ Cause
 The bench asks for a DC operating point with PD high. In power-down the bias, the
 OTAs and the switches are off, and the top plates of the sampling, summing and
 integrating capacitors reach the rails only through off devices. At ss and -40 C
-their leakage is too small to fix those nodes, so the DC matrix is close to
-singular. A copy of the bench whose supplies and PD ramp from zero in 20 ns, with
+their leakage is most likely too small to fix those nodes, which leaves the DC
+matrix close to singular. A copy of the bench whose supplies and PD ramp from zero in 20 ns, with
 the transient started under uic as in the frame benches, ran at ss, 1.32 V and
 -40 C and read 0.010 uA (run crossed_debug/uic_ss_cold_1v32). The circuit powers
 down correctly there, and only the bench's start fails.

@@ -9,73 +9,106 @@ these 80 clocks. The third-order CIFF loop then resolves the first integrator's 
 clocks with a zero input. Two slices interleave at a 100 kHz pixel rate; this is one of them.
 
 ```
- INP/INN -> premodulator -> Cs -> [OTA1, Ci] -V1-> Cs2 -> [OTA2] -V2-> Cs2 -> [OTA3] -V3-+
-  (+VF, -VS)    F straight, S crossed,     ^ DAC (REFP/REFN via Cs in phi2)             |
-                P both plates to VCMO      |                                            |
-                              passive summer <- a1 V1 + a2 V2 + a3 V3 <------------------+
+ INP/INN -> premodulator -> Cs -> [OTA1 chopped, Ci] -V1-> Cs2 -> [OTA2] -V2-> Cs2 -> [OTA3] -V3-+
+  (+VF, -VS)    F straight, S crossed,       ^ DAC (REFP/REFN via Cs in phi2)                   |
+                P bottom plates shorted      |                                                  |
+                              passive summer <- a1 V1 + a2 V2 + a3 V3 <------------------------+
                                    |
                       StrongARM + SR latch -> Y -> sequencer, decoder
- CLK -> clock generator -> drivers <- sequencer (RTL through d_cosim)
+ CLK -> clock generator -> drivers <- sequencer (RTL synthesised to XSPICE gates), chopper state
  PD  -> bias (beta multiplier, start-up, VCMO = VDDA/2, VCMI, VCMC) -> OTAs, CMFB
 ```
 
 Every analog block is a transistor-level SPICE subcircuit on the kit's sg13_lv devices, cap_cmim
-and rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The sequencer is
-synthesisable SystemVerilog (`rtl/sequencer.sv`) and runs inside the transistor benches through
-ngspice's d_cosim with Icarus Verilog.
+and rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The first
+integrator (`cells/integ1.spice`: OTA1 with its chopper and CMFB, the premodulator, sampling, DAC
+and reset switches, Cs and Ci) is the drawn core. `layout/integ1.py` places the kit's PCells for
+it, and `signoff/integ1.toml` signs it off on its extracted netlist. The slice benches still load
+its schematic (pending row `integ1-in-slice`). OTA1 is chopped once a clock in phi1 at
+its input gates, fold nodes and PMOS cascode sources, from a chopper state that the sequencer
+clears in the reset of every frame. The sequencer is synthesisable SystemVerilog
+(`rtl/sequencer.sv`). Yosys maps it to gates and flops, and `scripts/sequencer_netlist.py` writes
+them as XSPICE primitives (`benches/include/sequencer.spice`, generated and committed), which run
+event-driven inside the transistor benches.
 
 ## Results
 
-The figures below come from the sign-off run of commit daa322c (`bash .ci/run` on a fresh clone,
-report in `build/signoff/slice/report.json`) unless the row names another run. Every figure is
-from the schematic netlists; nothing is drawn or extracted yet. A row marked open stands on the
-pending list with its reason.
+Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of the
+commit named in the last section of this page, with its report in
+`build/signoff/slice/report.json`. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
+work tree at the corner given, before that commit. Every slice figure is from the schematics; the
+drawn core's own row is from its extraction. A row marked open stands
+on the pending list with its reason.
 
-| Row | Limit | Figure | Corner | State |
-|---|---|---|---|---|
-| gain_error | at most 1 % | 1.845 % (-305.50 and +305.57 mV) | tt | open |
-| offset | at most 5 mV | 0.003 mV | tt | met |
-| reset_level | at most 2 mV | 0.81 mV (-0.3 V), 0.65 mV (+0.3 V) | tt | met |
-| conversion | at most 16 mV | 5.50 mV tt, 25.0 mV ss_hot, 135.8 mV ss_cold, ff_hot void | every corner | open |
-| wake_up | at most 16 mV | not run: the first integrator is not drawn | every corner | open |
-| power | at most 1.5 mW | 0.489 mW | tt | met |
-| power_down_current | at most 1 uA | 0.309 uA | ff_hot | met |
-| ota1_gain | at least 60 dB | 62.98 dB, lowest of 30 mismatch samples | ss_cold | met |
-| ota1_gain_swing | at least 54 dB | 62.33 dB, lowest of 30 mismatch samples | ss_cold | met |
-| noise | at most 60 uVrms | 232 to 498 uVrms (estimate from .noise) | every corner, 85 C | open |
-| integ1/2/3 phase margin | at least 60 deg | 96.2, 95.5, 95.3 deg (lowest) | every corner | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 93.8, 102.6, 102.9 deg (lowest) | every corner | met |
-| bias_start | at most 2 us | 0.106 us (slowest) | every corner | met |
-| bias_ramp | at least 0.95 | 1.00 | every corner | met |
-| model, INL, logic and flow rows | | not built yet | | open |
+| Row | Limit | Figure | Corner | Run | State |
+|---|---|---|---|---|---|
+| gain_error | at most 1 % | no figure: the frame transients stop with "timestep too small" | tt | sign-off run | open |
+| offset | at most 5 mV | no figure, as above | tt | sign-off run | open |
+| reset_level | at most 2 mV | no figure, as above | tt | sign-off run | open |
+| conversion | at most 16 mV | 0.61 mV for +0.3 V (re-biased OTA1 before the chopper and the switch resizing) | tt | bench run `build/run/me_d2_0.3` | open |
+| wake_up | at most 16 mV | no figure, as above | every corner | sign-off run | open |
+| power | at most 1.5 mW | 0.96 mW (same frame as the conversion figure) | tt | bench run `build/run/me_d2_0.3` | open |
+| power_down_current | at most 1 uA | see the sign-off run | ff_hot | sign-off run | met |
+| ota1_gain | at least 60 dB | 69.3 to 72.9 dB over 8 mismatch samples | ss_cold | bench run `build/run/me_ota1dc` | met |
+| ota1_gain_swing | at least 54 dB | 67.6 to 70.8 dB over 8 mismatch samples | ss_cold | bench run `build/run/me_ota1dc` | met |
+| noise | at most 60 uVrms | 49.0 uVrms at tt, 50.9 uVrms at ff_hot (estimate from .noise, grouping of `scripts/noise_post.py` rerun on that run's spectra) | every corner, 85 C | bench run `build/run/me_noise2` | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | bench run | stretch, missed |
+| integ1_phase_margin (drawn core) | at least 60 deg | 89.8 tt, 95.2 ss_cold, 92.3 ss_hot, 90.5 ff_hot deg | every corner | `signoff run signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 96.5, 94.2, 94.1 deg | ss_hot | bench run `build/run/me_loop` | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 121.8, 100.2, 100.4 deg | ss_hot | bench run `build/run/me_loop` | met |
+| bias_start, bias_ramp | at most 2 us, at least 0.95 | see the sign-off run | every corner | sign-off run | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | `signoff run signoff/integ1.toml` | met |
+| model, INL, logic and flow rows | | not built yet | | | open |
 
 The decoded values of the frames are the unclipped VF - VS from `model/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
-the first integrator held in its transfer phase and carries it through the frame weights
-(`scripts/noise_post.py`). `doc/notes/` explains each open failure.
+the first integrator held in its transfer phase, groups the sources by device and part, and
+carries OTA1's own devices through the chopped weights, currents at the summing nodes through the
+charge they leave on Ci over the frame, and the rest through the plain weights
+(`scripts/noise_post.py`). `doc/notes/` explains each design failure and each open row.
+
+### Frame transients
+
+Every whole-slice frame of this design stops at some point with ngspice's "doAnalyses: TRAN:
+Timestep too small ... cause unrecorded", with the step cut to one eighth of delmin. With ngspice's
+debug output the Newton solution holds NaN at that point. The point moves with any change of the
+netlist, the step control or the bridges, at every corner, and the largest step of 2 ns, 1 ns and
+0.2 ns, Gear integration, a larger truncation tolerance, per-output bridges, 1 fs and 1 ns bridge
+edges and real_to_v outputs all failed on one repeat case or another
+(`doc/notes/frame-timestep-too-small.rst`). The cause is not found, so every frame row is open.
+The charge audit shows that the gain error's cause is gone: the transfers of the re-biased OTA1
+differ by 0.017 % between the large and the small bottom-plate step, against 1.5 % and 0.2 % on
+the first OTA1 (`doc/notes/slice-gain-error.rst`).
+
+### Other results
+
+| Item | Figure | Run |
+|---|---|---|
+| switch table, worst row at ss_cold | input sample 6.0 time constants of its whole path against 7 (open); every other switch 10 or more | `make switches`, `doc/switches.rst` |
+| crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
+| planted faults | drain vias on the first finger only (layout, caught by LVS), bias divider enabled by PDB (circuit, caught by the power_down_current row) | sign-off run |
 
 ### Run table
 
 | Run | Corner | Simulated time | CPU |
 |---|---|---|---|
-| 20 F clocks of the whole slice, 27 clocks in all (`benches/clocks20.sp`) | tt | 1.82 us | 3.3 min |
-| the same | ss_cold | 1.82 us | 3.4 min |
-| one frame (`benches/frame.sp`, 257 clocks) | tt | 17.4 us | about 31.5 min |
-| the same | ss_cold | 17.4 us | about 32.5 min |
-| gain bench, two frames side by side | tt | 2 x 17.4 us | about 31.3 min each, 35.5 min of wall time |
-| whole CI (`bash .ci/run`, 8 cores) | all | | 40.3 min of wall time (2417 s), 314 CPU minutes |
+| 29 clocks of the whole slice (`benches/clocks20.sp` at -0.3 V), 2 ns largest step | tt | 1.96 us | 177 s |
+| the same, 0.2 ns largest step | tt | 1.96 us | 288 s |
+| the same, 2 ns and reltol = 2e-3 | tt | 1.96 us | 115 s |
+| a +0.3 V frame, 2 ns largest step (`build/run/me_d2_0.3`) | tt | 17.4 us | 24.2 min |
+| the -0.3 V frame of the first OTA1, 0.2 ns largest step (`build/run/me_step_old`) | tt | 17.4 us | 40.1 min |
+| whole CI | all | | see the last section |
 
-The 20-clock runs were made on the cells of commit 412dec6 before the bench list was fixed; the other rows come
-from the sign-off run of commit daa322c, whose frame CPU times were read from the process table
-near the end of each run. A frame costs about 7 s of CPU a clock, four times the plan's budget of
-8 minutes a frame. The nine frame-length simulations of a full sign-off (seven frames and the gain
-bench's two) share the 8 cores and take about 36 minutes of wall time, so CI takes 40 minutes
-instead of the 30 it aims at.
+The CPU times above were taken on 8 cores shared with up to eleven other simulations, so they run
+high. A frame costs about 6 s of CPU a clock with the 2 ns step, twice the plan's budget of 12
+minutes a frame, and the 13 frame-length runs of a full sign-off exceed the 200 CPU minutes that a
+2-core CI machine allows (pending row `frame-cpu`).
 
 ## Running it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Python 3
-with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run whose last line reads
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, Icarus Verilog, Yosys with
+read_slang, KLayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list
 (`signoff/pending`).
 
@@ -85,9 +118,16 @@ with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run wh
 | `make test` | the Python and logic tests (the command that CI runs) |
 | `make signoff` | `signoff run signoff/slice.toml`, every row at every corner |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
+| `make layout` | draws the first integrator into `build/layout/integ1.gds` |
+| `make integ1` | `signoff run signoff/integ1.toml`: DRC, LVS, extraction and the drawn core's row |
+| `make audit DIFF=0.3` | the charge audit of the first integrator over a frame's input windows |
+| `make switches` | the switch table at ss_cold and tt, written to `doc/switches.rst` |
+| `make crossed` | each block's shortest bench at the crossed corners (by hand, not in CI) |
+| `make sequencer-netlist` | renews `benches/include/sequencer.spice` from the RTL |
 
-CI (`.ci/run`) installs the Python packages, builds the sequencer, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages, checks the committed sequencer netlist against the
+RTL, runs `make test`, draws the first integrator, runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`.
 
 ## Ports
 
@@ -118,10 +158,11 @@ reruns the coefficient search (see `doc/coefficients.rst`).
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the slice top |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer |
+| `layout/` | the first-integrator layout script and its picture script |
 | `benches/` | ngspice decks of the sign-off benches |
 | `scripts/` | post scripts and the gain command bench |
 | `model/` | ideal loop, capture and decoder in Python |
-| `tests/` | pytest tests; `tests/cases/` holds generated test inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests; `tests/cases/` holds generated test inputs, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the slice and the drawn first integrator, their locked limits and the pending list |
 | `doc/` | design review, coefficients and notes on design failures |
