@@ -106,3 +106,19 @@ only that one case was tried that way, and a frame needs the logic acting in ngs
 XSPICE bridges and the stiff PSP gate nodes, not at one block. The frame rows stay open until a
 frame runs through at every corner.
 
+The sign-off run of the final commit gave the fastest repeat case: the wake bench at ss_cold stops
+at 18.3 ns, during the supply ramp, in about 7 s of CPU. In it:
+
+- Replacing any one of the eight output bridges by a 0 V source, all eight together, or driving
+  the input bridge from ideal sources instead of the slice's pins left the stop at exactly
+  18.342 ns. Removing the whole sequencer netlist let the run pass 60 ns.
+- The sequencer's digital nodes change only at 0, 12 ps and 0.71 ns in that run, so no event
+  lies near the stop.
+- A lone XSPICE latch, unconnected to the circuit, in place of the sequencer did not stop the
+  run.
+- ``.options minbreak`` of 1e-13 and 1e-12 left the stop where it was.
+
+The sequencer therefore seems to change where the time points fall early in the run, through the
+event passes and backups at 0 and 0.71 ns, and the NaN to come from the analog circuit at a point
+that those time points reach. This case is the one to start from.
+

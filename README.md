@@ -33,9 +33,9 @@ event-driven inside the transistor benches.
 
 ## Results
 
-Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of the
-commit named in the last section of this page, with its report in
-`build/signoff/slice/report.json`. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
+Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of
+commit 34f7eb3 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
+`build/signoff/integ1/report.json`; the commits after it change only documents. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
 work tree at the corner given, before that commit. Every slice figure is from the schematics; the
 drawn core's own row is from its extraction. A row marked open stands
 on the pending list with its reason.
@@ -48,16 +48,16 @@ on the pending list with its reason.
 | conversion | at most 16 mV | 0.61 mV for +0.3 V (re-biased OTA1 before the chopper and the switch resizing) | tt | bench run `build/run/me_d2_0.3` | open |
 | wake_up | at most 16 mV | no figure, as above | every corner | sign-off run | open |
 | power | at most 1.5 mW | 0.96 mW (same frame as the conversion figure) | tt | bench run `build/run/me_d2_0.3` | open |
-| power_down_current | at most 1 uA | see the sign-off run | ff_hot | sign-off run | met |
-| ota1_gain | at least 60 dB | 69.3 to 72.9 dB over 8 mismatch samples | ss_cold | bench run `build/run/me_ota1dc` | met |
-| ota1_gain_swing | at least 54 dB | 67.6 to 70.8 dB over 8 mismatch samples | ss_cold | bench run `build/run/me_ota1dc` | met |
-| noise | at most 60 uVrms | 49.0 uVrms at tt, 50.9 uVrms at ff_hot (estimate from .noise, grouping of `scripts/noise_post.py` rerun on that run's spectra) | every corner, 85 C | bench run `build/run/me_noise2` | met |
-| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | bench run | stretch, missed |
-| integ1_phase_margin (drawn core) | at least 60 deg | 89.8 tt, 95.2 ss_cold, 92.3 ss_hot, 90.5 ff_hot deg | every corner | `signoff run signoff/integ1.toml` | met |
-| integ1/2/3 phase margin | at least 60 deg | 96.5, 94.2, 94.1 deg | ss_hot | bench run `build/run/me_loop` | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 121.8, 100.2, 100.4 deg | ss_hot | bench run `build/run/me_loop` | met |
-| bias_start, bias_ramp | at most 2 us, at least 0.95 | see the sign-off run | every corner | sign-off run | met |
-| integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | `signoff run signoff/integ1.toml` | met |
+| power_down_current | at most 1 uA | 0.495 uA | ff_hot | sign-off run | met |
+| ota1_gain | at least 60 dB | 68.33 dB, lowest of 30 mismatch samples (highest 72.96) | ss_cold | sign-off run | met |
+| ota1_gain_swing | at least 54 dB | 66.51 dB, lowest of 30 mismatch samples | ss_cold | sign-off run | met |
+| noise | at most 60 uVrms | 49.2 to 52.4 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | sign-off run | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | sign-off run | stretch, missed |
+| integ1_phase_margin (drawn core, extracted) | at least 60 deg | 89.79 deg lowest (tt), 95.20 highest | every corner | sign-off run, `signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 93.49, 93.73, 93.57 deg lowest | every corner | sign-off run | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 122.19, 100.23, 100.44 deg lowest | every corner | sign-off run | met |
+| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | sign-off run | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | sign-off run, `signoff/integ1.toml` | met |
 | model, INL, logic and flow rows | | not built yet | | | open |
 
 The decoded values of the frames are the unclipped VF - VS from `model/decoder.py`. The noise
@@ -69,8 +69,9 @@ charge they leave on Ci over the frame, and the rest through the plain weights
 
 ### Frame transients
 
-Every whole-slice frame of this design stops at some point with ngspice's "doAnalyses: TRAN:
-Timestep too small ... cause unrecorded", with the step cut to one eighth of delmin. With ngspice's
+Whole-slice frames stop at some point with ngspice's "doAnalyses: TRAN: Timestep too small ...
+cause unrecorded", with the step cut to one eighth of delmin. Of about twenty frames run in this
+work, one ran through: the +0.3 V frame at tt before the chopper (`build/run/me_d2_0.3`). With ngspice's
 debug output the Newton solution holds NaN at that point. The point moves with any change of the
 netlist, the step control or the bridges, at every corner, and the largest step of 2 ns, 1 ns and
 0.2 ns, Gear integration, a larger truncation tolerance, per-output bridges, 1 fs and 1 ns bridge
@@ -86,21 +87,25 @@ the first OTA1 (`doc/notes/slice-gain-error.rst`).
 |---|---|---|
 | switch table, worst row at ss_cold | input sample 6.0 time constants of its whole path against 7 (open); every other switch 10 or more | `make switches`, `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
-| planted faults | drain vias on the first finger only (layout, caught by LVS), bias divider enabled by PDB (circuit, caught by the power_down_current row) | sign-off run |
+| planted faults | drain vias on the first finger only (layout, caught by LVS), bias divider enabled by PDB (circuit, caught by the power_down_current row) | sign-off run, both caught |
+| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the slice | sign-off run; the estimate is summed from the cells' capacitor sizes |
 
 ### Run table
 
 | Run | Corner | Simulated time | CPU |
 |---|---|---|---|
-| 29 clocks of the whole slice (`benches/clocks20.sp` at -0.3 V), 2 ns largest step | tt | 1.96 us | 177 s |
-| the same, 0.2 ns largest step | tt | 1.96 us | 288 s |
-| the same, 2 ns and reltol = 2e-3 | tt | 1.96 us | 115 s |
+| 29 clocks of the whole slice, a -0.3 V variant of the 20-clock deck on the frame body (`build/run/me_c20_base`), 2 ns largest step | tt | 1.96 us | 177 s |
+| the same, 0.2 ns largest step (`build/run/me_c20_trap02`) | tt | 1.96 us | 288 s |
+| the same, 2 ns and reltol = 2e-3 (`build/run/me_c20_rel`) | tt | 1.96 us | 115 s |
 | a +0.3 V frame, 2 ns largest step (`build/run/me_d2_0.3`) | tt | 17.4 us | 24.2 min |
 | the -0.3 V frame of the first OTA1, 0.2 ns largest step (`build/run/me_step_old`) | tt | 17.4 us | 40.1 min |
-| whole CI | all | | see the last section |
+| whole CI (`bash .ci/run`, 8 cores) | all | | 1424 s of wall time, 97 CPU minutes (the frame runs stop early) |
 
-The CPU times above were taken on 8 cores shared with up to eleven other simulations, so they run
-high. A frame costs about 6 s of CPU a clock with the 2 ns step, twice the plan's budget of 12
+The bench runs above were taken on 8 cores shared with up to eleven other simulations, so their
+CPU times run high. In the sign-off run each ota1_dc sample took 47 to 59 s of wall time, each
+noise run 55 to 65 s, each loop run 45 to 54 s, each bias_start run 4 s and the power_down run
+145 s; the frame, gain and wake runs stopped after 7 to 955 s. The drawn core's configuration took
+182 s for its four loop runs, 14 s for DRC and 6 s each for LVS and extraction. A frame costs about 6 s of CPU a clock with the 2 ns step, twice the plan's budget of 12
 minutes a frame, and the 13 frame-length runs of a full sign-off exceed the 200 CPU minutes that a
 2-core CI machine allows (pending row `frame-cpu`).
 
