@@ -122,3 +122,10 @@ The sequencer therefore seems to change where the time points fall early in the 
 event passes and backups at 0 and 0.71 ns, and the NaN to come from the analog circuit at a point
 that those time points reach. This case is the one to start from.
 
+The run can be stopped just before the failing step without moving its time points: ``stop after
+34`` followed by ``step`` lands on the last accepted point, 18.342 ns, and one more ``step`` fails.
+Every device and node is finite at 18.342 ns. The failing step is the one towards the supplies'
+ramp corner at 20 ns, while the chopper drive CH falls from 0.52 V to 0.14 V and the clock
+generator's cross-coupled NOR nodes move by 0.35 V. After the failure every device reports NaN,
+so the first device to return it is still to be found.
+
