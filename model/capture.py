@@ -17,8 +17,8 @@ class CaptureError(ValueError):
     pass
 
 
-def read_waveform(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into an array."""
     try:
         with open(path) as stream:
             lines = stream.read().splitlines()
@@ -26,10 +26,10 @@ def read_waveform(path):
         raise CaptureError(f"{path}: cannot read ({error})") from error
 
     if not lines or not lines[0].strip():
-        raise CaptureError(f"{path}: empty, expected a header line {' '.join(COLUMNS)}")
+        raise CaptureError(f"{path}: empty, expected a header line {' '.join(columns)}")
     header = tuple(name.lower() for name in lines[0].split())
-    if header != COLUMNS:
-        raise CaptureError(f"{path}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+    if header != tuple(columns):
+        raise CaptureError(f"{path}: header {' '.join(header)!r}, expected {' '.join(columns)!r}")
 
     # Parse data lines
     while len(lines) > 1 and not lines[-1].strip():
@@ -37,8 +37,8 @@ def read_waveform(path):
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise CaptureError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise CaptureError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
             values = [float(field) for field in fields]
         except ValueError as error:
@@ -52,6 +52,12 @@ def read_waveform(path):
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) <= 0.0):
         raise CaptureError(f"{path}: time does not increase strictly")
+    return data
+
+
+def read_waveform(path):
+    """Read the time, CLK, Y and BITVALID columns of a frame waveform."""
+    data = read_table(path, COLUMNS)
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 

@@ -1,11 +1,14 @@
 """Charge audit of the first integrator."""
 
 import argparse
-import math
 import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.capture import CaptureError, read_table  # noqa: E402
 
 COLUMNS = ("time", "v(clk)", "v(y)", "v(bitvalid)", "v(fwin)", "v(swin)", "v(pwin)",
            "v(inp)", "v(inn)", "v(refp)", "v(refn)", "v(xslice.v1p)", "v(xslice.v1n)")
@@ -19,34 +22,9 @@ class AuditError(ValueError):
 
 def read_columns(path):
     try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise AuditError(f"{path}: cannot read ({error})") from error
-    if not lines:
-        raise AuditError(f"{path}: empty")
-    header = tuple(name.lower() for name in lines[0].split())
-    if header != COLUMNS:
-        raise AuditError(f"{path}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise AuditError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise AuditError(f"{path}:{number}: not a number ({error})") from error
-        if not all(math.isfinite(value) for value in values):
-            raise AuditError(f"{path}:{number}: value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise AuditError(f"{path}: too few data lines")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0.0):
-        raise AuditError(f"{path}: time does not increase strictly")
+        data = read_table(path, COLUMNS)
+    except CaptureError as error:
+        raise AuditError(str(error)) from error
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
