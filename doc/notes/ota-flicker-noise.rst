@@ -27,3 +27,9 @@ chopped weights, every current part (gate and junction shot noise, and every par
 reset switches on the summing nodes) goes through the charge it leaves on Ci over the frame, and
 the rest goes through the plain weights. With these, the noise bench gave 57.4 uVrms at ss,
 1.08 V and 85 C, of which OTA1's white noise is 50.2 uVrms.
+
+The next run missed the row at tt with 62.3 uVrms. OTA1's white noise is sampled over its whole
+bandwidth, and the input chopper switches of 4 um added 8 % of it. A 0.5 pF load on each OTA1
+output cut the noise bandwidth, the input chopper switches went to 10 um, and the top-plate
+switches, which are off in phi2 and reach the summing nodes through the phi2 switch, joined the
+current group. The sign-off run of commit 34f7eb3 then gave 49.2 to 52.4 uVrms at every corner.
