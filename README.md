@@ -34,8 +34,9 @@ event-driven inside the transistor benches.
 ## Results
 
 Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of
-commit 34f7eb3 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
-`build/signoff/integ1/report.json`; the commits after it change only documents. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
+commit 337a442 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
+`build/signoff/integ1/report.json`. An earlier sign-off run of commit 34f7eb3 gave the same
+figures; the commit after 337a442 changes only this page. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
 work tree at the corner given, before that commit. Every slice figure is from the schematics; the
 drawn core's own row is from its extraction. A row marked open stands
 on the pending list with its reason.
@@ -99,7 +100,7 @@ the first OTA1 (`doc/notes/slice-gain-error.rst`).
 | the same, 2 ns and reltol = 2e-3 (`build/run/me_c20_rel`) | tt | 1.96 us | 115 s |
 | a +0.3 V frame, 2 ns largest step (`build/run/me_d2_0.3`) | tt | 17.4 us | 24.2 min |
 | the -0.3 V frame of the first OTA1, 0.2 ns largest step (`build/run/me_step_old`) | tt | 17.4 us | 40.1 min |
-| whole CI (`bash .ci/run`, 8 cores) | all | | 1424 s of wall time, 97 CPU minutes (the frame runs stop early) |
+| whole CI (`bash .ci/run`, 8 cores) | all | | 1644 s of wall time, 120 CPU minutes (the frame runs stop early) |
 
 The bench runs above were taken on 8 cores shared with up to eleven other simulations, so their
 CPU times run high. In the sign-off run each ota1_dc sample took 47 to 59 s of wall time, each
