@@ -9,7 +9,7 @@ include mk/rtl.mk
 # KLayout's Python, or KLayout itself with the kit's macros
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
 
-.PHONY: all test signoff sim conversion audit switches frame gain wake power_down ota1_dc noise loop bias_start layout integ1 plots clean
+.PHONY: all test signoff sim conversion audit switches frame gain wake power_down ota1_dc noise loop bias_start layout integ1 extraction plots clean
 
 all: rtl
 
@@ -18,18 +18,18 @@ test: rtl
 	python3 -m pytest -q tests
 
 # Whole sign-off run
-signoff: rtl
+signoff: rtl extraction
 	signoff run $(CONFIG)
 
 # One bench at one corner
-sim: rtl
+sim: rtl extraction
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One conversion of -0.3 V at the typical corner
-conversion: rtl
+conversion: rtl extraction
 	signoff sim $(CONFIG) frame --corner tt --at diff=-0.3 --at common=0
 
-frame gain wake power_down ota1_dc noise loop bias_start: rtl
+frame gain wake power_down ota1_dc noise loop bias_start: rtl extraction
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Charge audit of the first integrator, one frame's input windows
@@ -47,6 +47,12 @@ layout:
 
 integ1: layout
 	signoff run signoff/integ1.toml
+
+# Extraction of the drawn core with its fingers merged, for the slice benches
+extraction: layout
+	signoff extract signoff/integ1.toml --to build/extracted
+	python3 scripts/merge_extraction.py build/extracted/integ1.spice cells/integ1.spice cells/ota1.spice \
+		cells/cmfb.spice build/extracted/integ1_merged.spice
 
 # Pictures for the documents
 plots: layout

@@ -12,12 +12,10 @@ xdrive VDDD VSSD P1 P1D P2 P2D Y RST1 RST23 FWIN SWIN PWIN PD CHOP
 * first integrator
 xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI IB1 S1P S1N S1P S1N CTL1 CTL1 V1P V1N
 + T1 T1B SF SFB SS SSB SZ SZB T2 T2B DP DPB DN DNB R1 R1B C1 C1B C2 C2B CH CHB PDA PDAB integ1
-* Wire estimates of the drawn core's outputs and summing nodes, for schematic runs. The core
-* itself holds none, because LVS refuses ideal elements, and its extraction carries the rest.
+* Route estimates from the drawn core to the second integrator and the summer. The core's own
+* wiring comes with its extraction.
 xw1p V1P VSSA cparasitic c=150f
 xw1n V1N VSSA cparasitic c=150f
-xws1p S1P VSSA cparasitic c=20f
-xws1n S1N VSSA cparasitic c=20f
 
 * second integrator
 xinteg2 VDDA VSSA V1P V1N VCMO VCMI S2P S2N V2P V2N

@@ -201,5 +201,10 @@ are numbered on from the table above.
      - A frame took about 31 CPU minutes, because a transient without a maximum step steps at its
        print step, and the whole sign-off took 314 CPU minutes.
      - serious
-     - The frame decks set their largest step to 2 ns on purpose.
-     - The run table in the README and the CI time.
+     - The frame decks set their largest step on purpose. The 2 ns first chosen let Newton
+       attempts at the clock edges fail and run away to NaN, which the kit's PSP model, having no
+       voltage limiting, and ngspice's OSDI loader, restarting from the failed iterate, cannot
+       recover from. The frames now step at most 0.1 ns and go down a ladder of step limits
+       when a run still stops.
+     - The run table in the README and the CI time, ``tests/test_frame_runs.py`` for the ladder,
+       and every frame row of the sign-off run.

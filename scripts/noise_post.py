@@ -26,7 +26,8 @@ F_FINE = 150e6
 FINE_POINTS = 30000
 
 # Device groups by instance path
-CHOPPED = re.compile(r"xinteg1\.xota1\.")
+# The merged extraction names OTA1's devices xota1_<device> inside the core.
+CHOPPED = re.compile(r"xinteg1\.xota1[._]")
 # Switches that are off in phi2 and reach the summing nodes, the reset switches directly and the
 # top-plate switches through the phi2 switch. Every noise part of theirs is a current there.
 SUMMING_SWITCHES = re.compile(r"xinteg1\.x(ri|t1)[pn]\.")

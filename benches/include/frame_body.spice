@@ -8,7 +8,9 @@
 .csparam tfirstp = {(nstart + 91.75)*tclk}
 .csparam tlastp = {(nstart + 238.75)*tclk}
 .csparam vsupply = {vdd}
-.csparam tmax = 2n
+* Largest step, which the frame bench sets from its ladder. With 2 ns, Newton attempts at the
+* clock edges failed often and one that ran away to NaN ended the run.
+.csparam tmax = 0.1n
 .options method=trap
 
 .control

@@ -33,35 +33,94 @@ The ff_hot frame on the cells of commit 3e2a850 ran clean.
 Cause
 -----
 
-Not known yet. The failure follows the placement of the time points rather than the logic.
+Found in the fastest repeat case below (the wake bench at ss_cold, which stops at 18.342 ns).
+The run was repeated under gdb with the processor's invalid-operation trap switched on at the
+last accepted point, and the solution vector that the OSDI loader passes to the kit's PSP model
+was read at every Newton iteration of the failing step.
 
-- The tt deck of commit 3e2a850 ran past 4.494 us once its CHOP bridge was taken out, although
-  the CHOP node drives nothing in those cells. The bridge only adds time points.
-- The ff_hot deck of commit 03be5d7 ran past 0.845 us with CHOP from an ideal pulse source, and
-  with the whole sequencer replaced by ideal sources. It stopped at the same point with the
-  sequencer's clock input moved to a copy of the ideal clock.
-- With Gear integration that deck stopped at 0.883 us, 4 ns after a rising CLK edge. Without
-  ``set xtrtol=7``, so with the truncation tolerance at its XSPICE value of 1, it stopped at
-  13.6 ns, in the supply ramp, while every sequencer output stood still.
-- Before the failing falling edge, P1 and LAT alternate by about 5 mV from one time point to the
-  next, the ringing of the trapezoidal rule.
+- The first attempt of the step, 1.344 ns long towards the supplies' ramp corner, did not
+  converge. Its first iteration moved the clock generator's delayed feedback F1 and F2 by about
+  1 V; by the third, nodes of the drivers and of OTA1 stood at about 8 V, and the iterate then
+  wandered at tens of volts. ngspice's Newton loop allows at least 100 iterations a time point
+  (the 101 evaluations per attempt in the trace), so the attempt ran on, and near its 45th
+  iteration nodes reached 1e19 V.
+- The kit's PSP 103.6 has no voltage limiting, so no model bounds a Newton step. At a junction
+  forward bias of about 1e8 V the junction model's recombination term takes the square root of
+  1 - 2 psi* / (Vbi - Vj), which rounding makes slightly negative (-7.3e-7 in the trap). The
+  first NaN came from there, in a PMOS of OTA3's bias, and spread to every node.
+- After a failed attempt ngspice cuts the step by eight and tries again, but the OSDI loader
+  reads the node voltages of the last iterate, where ngspice's own device models predict them
+  from the accepted states. Every later attempt therefore starts from NaN and fails, until the
+  step falls under delmin. That is the "timestep too small ... cause unrecorded", with NaN at
+  the first node checked ("node pd").
 
-The same message stopped an earlier d_cosim frame 0.3 ns after a falling CLK edge. A frame's
-convergence therefore depends on where the time points fall, and any change that moves them, such
-as a new bridge, a new delay or another step limit, can stop or rescue a given frame. The
-sequencer netlist is not the cause: its primitives back up with every rejected step, and none of
-the runs printed a time reversal.
+Newton attempts that fail without reaching NaN are common and the run survives them. The -0.3 V
+frame at ss_hot had three attempts of more than 60 iterations in its first 441 ns: at 12.7 ns
+in the drivers' mode and chopper latches during the supply ramp, at 413 ns at the clock
+generator's delay squaring inverter, and at 441 ns in the comparator's regeneration. It stopped
+at 885 ns. A frame stops when one such attempt runs away to NaN, which is why the point moved
+with every change of time points.
 
 Fix
 ---
 
-Open. You can reproduce the failure in about 90 s of CPU: run the ff_hot frame deck of commit
-03be5d7 to 1 us, and it stops at 0.845 us. Look for the node whose Newton iteration fails at the
-falling CLK edge, in the clock generator, the drivers' latches or the comparator, before you
-change the bench's step control.
+The frame benches now run with a largest step of 0.1 ns and go down a ladder of step limits
+(0.1, 0.08 and 0.125 ns) when a transient still stops on its step. With 2 ns, the steps across
+the clock edges were long enough for the regenerative nodes (the comparator, the drivers'
+latches, the clock generator's non-overlap latch and its delay squaring inverters) to move far
+within one step, which left Newton a long way to go without limiting. With 0.1 ns each step
+starts close to its solution, and the runs cost about the same CPU time, because the failed
+100-iteration attempts of the longer steps disappear.
 
-Further runs
-------------
+.. list-table:: signoff sim runs of the schematic core with a largest step of 0.1 ns, before the ladder
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - CPU
+   * - -0.3 V frame, tt
+     - -299.85 mV, power 1.035 mW
+     - about 25 min
+   * - -0.3 V frame, ss_cold
+     - -303.17 mV
+     - about 25 min
+   * - -0.3 V frame, ss_hot
+     - -300.00 mV
+     - about 25 min
+   * - -0.3 V frame, ff_hot
+     - -299.93 mV
+     - about 25 min
+   * - wake, ss_cold
+     - +293.09 mV
+     - about 25 min
+   * - +0.3 V frame, tt
+     - stopped at 7.130 us
+     - 
+   * - wake, tt
+     - stopped at 8.211 us
+     - 
+   * - wake, ff_hot
+     - stopped at 1.521 us
+     - 
+
+A -0.3 V frame at tt with the old control of the first slice (``tran 0.2n`` with no larger step)
+decoded -299.90 mV in 17.3 CPU minutes, 0.05 mV from the 0.1 ns run, within the 0.1 mV that a
+change of step control may move the result.
+
+Three of eight runs still stopped, so the step limit lowers the rate of runaway Newton attempts
+without removing them. Repeated under gdb with a stop before the failing point, the +0.3 V frame
+ran past 7.130 us, because the stop and resume moved its time points. The ladder therefore stays:
+a run that stops goes again with the next step limit, and the bench prints how many attempts it
+took. A run that stops at all three fails the bench. The cause sits in ngspice's OSDI loader and
+the kit's PSP version, outside this project, and voltage limiting in the model or a restart from
+the accepted solution in the loader would remove it.
+
+Earlier search
+--------------
+
+The runs below came before the cause was found. Their conclusions about the XSPICE bridges were
+wrong: the bridges only move the time points, and with them the step at which a Newton attempt
+first runs away.
 
 Three faster repeat cases were found, each stopping within the first microsecond: the -0.3 V
 frame at ss_cold (at 210 ns), at ss_hot (139 ns) and at ff_hot (612 ns). With ngspice's debug
@@ -102,9 +161,7 @@ Each change below moved the point or rescued one repeat case, and none rescued a
      - ss_hot passed 1 us, ff_hot stopped at 575 ns
 
 A run of the ff_hot repeat case with the sequencer replaced by ideal sources passed 1 us, but
-only that one case was tried that way, and a frame needs the logic acting in ngspice. The failure therefore points at an interaction between the
-XSPICE bridges and the stiff PSP gate nodes, not at one block. The frame rows stay open until a
-frame runs through at every corner.
+only that one case was tried that way, and a frame needs the logic acting in ngspice.
 
 The sign-off run of the final commit gave the fastest repeat case: the wake bench at ss_cold stops
 at 18.3 ns, during the supply ramp, in about 7 s of CPU. In it:
@@ -118,14 +175,14 @@ at 18.3 ns, during the supply ramp, in about 7 s of CPU. In it:
   run.
 - ``.options minbreak`` of 1e-13 and 1e-12 left the stop where it was.
 
-The sequencer therefore seems to change where the time points fall early in the run, through the
-event passes and backups at 0 and 0.71 ns, and the NaN to come from the analog circuit at a point
-that those time points reach. This case is the one to start from.
+The sequencer changes where the time points fall early in the run, through the event passes and
+backups at 0 and 0.71 ns, and the NaN comes from the analog circuit at a point that those time
+points reach, as the Cause section shows.
 
 The run can be stopped just before the failing step without moving its time points: ``stop after
 34`` followed by ``step`` lands on the last accepted point, 18.342 ns, and one more ``step`` fails.
 Every device and node is finite at 18.342 ns. The failing step is the one towards the supplies'
 ramp corner at 20 ns, while the chopper drive CH falls from 0.52 V to 0.14 V and the clock
-generator's cross-coupled NOR nodes move by 0.35 V. After the failure every device reports NaN,
-so the first device to return it is still to be found.
+generator's cross-coupled NOR nodes move by 0.35 V. After the failure every device reports NaN;
+the Cause section names the first.
 

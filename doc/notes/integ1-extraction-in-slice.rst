@@ -20,7 +20,11 @@ plain weights.
 Fix
 ---
 
-Open. The slice configuration keeps the schematic core, and the drawn core is signed off on its
-own extraction in signoff/integ1.toml. A merged extraction given through the cell's extracted
-key, and grouping by the extracted net names (the OTA1 nets keep their xota1_ prefix), would let
-the slice benches load it.
+``make extraction`` draws the core, extracts it with ``signoff extract`` and merges the fingers
+with scripts/merge_extraction.py. The merge groups the fingers of each schematic device by their
+model, gate, bulk, length and source-drain nets, checks the summed width against the schematic,
+and names the merged device after its schematic path (xota1_xmip for xmip in OTA1). The 958 MOS
+fingers become the schematic's 97 devices, and the 1960 wiring capacitors stay as extracted. The
+slice configuration gives the core its layout key with this netlist as its extraction, so every
+slice bench runs on the drawn core, and the noise estimate finds OTA1 by the xota1 prefix in
+either form.

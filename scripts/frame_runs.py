@@ -1,0 +1,133 @@
+"""Frame runs with a ladder of step limits."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model.capture import capture_file  # noqa: E402
+from model.decoder import decode_file  # noqa: E402
+
+# Largest steps, tried in this order
+# A Newton attempt that runs away to NaN ends an ngspice transient for good, because the kit's
+# PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. Another
+# step limit moves the time points off that attempt (doc/notes/frame-timestep-too-small.rst).
+STEP_LADDER = ("0.1n", "0.08n", "0.125n")
+
+STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
+STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def project_text(relative):
+    with open(os.path.join(ROOT, relative)) as stream:
+        return stream.read().replace("$ROOT", ROOT)
+
+
+def inline_benches(text):
+    """Replace each include of a project file by its text, nested ones too."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(("benches/", "cells/")):
+            lines.append(inline_benches(project_text(fields[1])))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def write_deck(folder, deck_name, params, largest_step):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    body = inline_benches("\n".join(project_text(deck_name).splitlines()[1:])).splitlines()
+
+    # Set the largest step
+    steps = [index for index, line in enumerate(body) if STEP_LINE.match(line)]
+    if len(steps) != 1:
+        raise BenchError(f"{deck_name} sets its largest step {len(steps)} times, not once")
+    body[steps[0]] = f".csparam tmax = {largest_step}"
+
+    lines = [f"Frame from {deck_name}, largest step {largest_step}s", f".include {header}", f".include {netlist}"]
+    lines += [f".param {name} = {value}" for name, value in params.items()]
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "frame.sp")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines + body) + "\n")
+    return path
+
+
+def error_line(line):
+    text = line.lower()
+    return "error" in text or "timestep too small" in text or "aborted" in text
+
+
+def vddd():
+    for name in ("SIGNOFF_VDDD", "SIGNOFF_VDD"):
+        if os.environ.get(name):
+            return float(os.environ[name])
+    raise BenchError("neither SIGNOFF_VDDD nor SIGNOFF_VDD is set")
+
+
+def judge_log(text):
+    """Return the stop time of a transient that stopped on its step, None for a clean log."""
+    errors = [line.strip() for line in text.splitlines() if error_line(line)]
+    if not errors:
+        return None
+    stops = [STOP_TIME.search(line) for line in errors]
+    stops = [match for match in stops if match]
+    if stops:
+        return float(stops[0].group(1))
+    raise BenchError("ngspice failed: " + " | ".join(errors[:3]))
+
+
+def run_frame(folder, deck_name, params, label):
+    """Run the frame down the step ladder; return the folder of the run that went through."""
+    for attempt, step in enumerate(STEP_LADDER, 1):
+        work = os.path.join(folder, f"attempt{attempt}")
+        deck = write_deck(work, deck_name, params, step)
+        print(f"{label}: attempt {attempt} with a largest step of {step}s in {work}", flush=True)
+        with open(os.path.join(work, "run.log"), "w") as log:
+            code = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+        with open(os.path.join(work, "run.log")) as stream:
+            text = stream.read()
+        stop = judge_log(text)
+        if stop is None and code == 0:
+            print(f"{label}: attempt {attempt} ran through", flush=True)
+            return work, text, attempt
+        if stop is None:
+            raise BenchError(f"{label}: ngspice exited with code {code}")
+        print(f"{label}: attempt {attempt} stopped at {stop * 1e6:.4f} us, timestep too small", flush=True)
+    raise BenchError(f"{label}: every step limit of {', '.join(STEP_LADDER)} stopped with timestep too small")
+
+
+def figures(text):
+    """Figures that the deck printed as name = number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def decode(work):
+    """Capture the bits of a finished run and decode them to VF - VS in volts."""
+    bits = capture_file(os.path.join(work, "frame.txt"), vddd())
+    bits_path = os.path.join(work, "frame.bits")
+    with open(bits_path, "w") as stream:
+        stream.write(bits + "\n")
+    return decode_file(bits_path)

@@ -1,0 +1,61 @@
+"""Frame run helper tests."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+
+import frame_runs  # noqa: E402
+
+
+def test_frame_body_is_inlined_with_its_sources():
+    print("checking that the frame body's nested include is inlined")
+    text = frame_runs.inline_benches(frame_runs.project_text("benches/include/frame_body.spice"))
+    assert ".include" not in text
+    assert "xslice " in text and "tran " in text
+
+
+def test_error_lines_are_found():
+    print("checking the log lines that void a frame")
+    assert frame_runs.error_line("doAnalyses: TRAN:  Timestep too small; time = 1e-6")
+    assert frame_runs.error_line("Error: measure  idda  failed")
+    assert frame_runs.error_line("tran simulation(s) aborted")
+    assert not frame_runs.error_line("OSDI(debug) n.x1: WARNING: V(i1,c) voltage is greater than specified by vmax")
+    assert not frame_runs.error_line("power_mw = 0.96")
+
+
+def test_step_stop_is_told_from_other_errors():
+    print("checking that only a step stop moves down the ladder")
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 7.1296e-06, timestep = 1.25e-22: cause unrecorded.\n" \
+              "tran simulation(s) aborted\nError: measure  sum_p1_p  find(AT) : out of interval\n"
+    assert frame_runs.judge_log(stopped) == pytest.approx(7.1296e-06)
+    assert frame_runs.judge_log("power_mw = 1.03\n") is None
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.judge_log("Error: unknown subckt: xslice\n")
+
+
+def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
+    print("checking the written deck's step limit and input")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, "0.08n")
+    text = open(path).read()
+    assert ".csparam tmax = 0.08n" in text
+    assert ".csparam tmax = 0.1n" not in text
+    assert ".param diff = 0.3" in text
+    assert ".include cells/" not in text and ".include benches/" not in text
+
+
+def test_figures_are_read():
+    print("checking the figures read from a log")
+    found = frame_runs.figures("power_mw = 1.0348\nsum_cm_mv = 354.62\nnoise line\nmeas = \n")
+    assert found == {"power_mw": 1.0348, "sum_cm_mv": 354.62}
+
+
+def test_missing_environment_fails(monkeypatch):
+    print("checking that a missing header fails")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, "0.1n")

@@ -23,8 +23,9 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's sg13_lv d
 and rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The first
 integrator (`cells/integ1.spice`: OTA1 with its chopper and CMFB, the premodulator, sampling, DAC
 and reset switches, Cs and Ci) is the drawn core. `layout/integ1.py` places the kit's PCells for
-it, and `signoff/integ1.toml` signs it off on its extracted netlist. The slice benches still load
-its schematic (pending row `integ1-in-slice`). OTA1 is chopped once a clock in phi1 at
+it, and `signoff/integ1.toml` signs it off on its extracted netlist. `make extraction` merges the
+extraction's fingers back into the schematic's devices (`scripts/merge_extraction.py`), and every
+slice bench loads that netlist in place of the core's schematic. OTA1 is chopped once a clock in phi1 at
 its input gates, fold nodes and PMOS cascode sources, from a chopper state that the sequencer
 clears in the reset of every frame. The sequencer is synthesisable SystemVerilog
 (`rtl/sequencer.sv`). Yosys maps it to gates and flops, and `scripts/sequencer_netlist.py` writes
@@ -70,17 +71,18 @@ charge they leave on Ci over the frame, and the rest through the plain weights
 
 ### Frame transients
 
-Whole-slice frames stop at some point with ngspice's "doAnalyses: TRAN: Timestep too small ...
-cause unrecorded", with the step cut to one eighth of delmin. Of about twenty frames run in this
-work, one ran through: the +0.3 V frame at tt before the chopper (`build/run/me_d2_0.3`). With ngspice's
-debug output the Newton solution holds NaN at that point. The point moves with any change of the
-netlist, the step control or the bridges, at every corner, and the largest step of 2 ns, 1 ns and
-0.2 ns, Gear integration, a larger truncation tolerance, per-output bridges, 1 fs and 1 ns bridge
-edges and real_to_v outputs all failed on one repeat case or another
-(`doc/notes/frame-timestep-too-small.rst`). The cause is not found, so every frame row is open.
-The charge audit shows that the gain error's cause is gone: the transfers of the re-biased OTA1
-differ by 0.017 % between the large and the small bottom-plate step, against 1.5 % and 0.2 % on
-the first OTA1 (`doc/notes/slice-gain-error.rst`).
+A frame bench (`scripts/frame_bench.py`, also used by the gain bench) writes the frame deck around
+the sign-off's netlist and runs it with a largest step of 0.1 ns. With the 2 ns first chosen,
+Newton attempts at the clock edges failed often, and now and then one ran away to NaN, which ended
+the transient with "timestep too small ... cause unrecorded". The kit's PSP 103.6 has no voltage
+limiting, ngspice allows 100 iterations a time point, and its OSDI loader restarts a rejected step
+from the failed iterate, so one runaway attempt poisons every later one
+(`doc/notes/frame-timestep-too-small.rst`). The short step makes such attempts rare but does not
+remove them, so a run that still stops goes again with the next step limit of a fixed ladder
+(0.1, 0.08 and 0.125 ns), and the bench prints how many attempts it took. The charge audit shows
+that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
+between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
+(`doc/notes/slice-gain-error.rst`).
 
 ### Other results
 
@@ -125,6 +127,7 @@ project's sign-off tool. Only a run whose last line reads
 | `make signoff` | `signoff run signoff/slice.toml`, every row at every corner |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner |
 | `make layout` | draws the first integrator into `build/layout/integ1.gds` |
+| `make extraction` | extracts the drawn core and merges its fingers into `build/extracted/integ1_merged.spice`, which the slice benches load |
 | `make integ1` | `signoff run signoff/integ1.toml`: DRC, LVS, extraction and the drawn core's row |
 | `make audit DIFF=0.3` | the charge audit of the first integrator over a frame's input windows |
 | `make switches` | the switch table at ss_cold and tt, written to `doc/switches.rst` |
@@ -132,7 +135,7 @@ project's sign-off tool. Only a run whose last line reads
 | `make sequencer-netlist` | renews `benches/include/sequencer.spice` from the RTL |
 
 CI (`.ci/run`) installs the Python packages, checks the committed sequencer netlist against the
-RTL, runs `make test`, draws the first integrator, runs `signoff run` on every configuration in
+RTL, runs `make test`, draws and extracts the first integrator, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
 
 ## Ports
