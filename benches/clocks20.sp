@@ -25,7 +25,8 @@ rinn inn_in INN 1k
 .csparam tfirst = {(nstart + 3.75)*tclk}
 .csparam vsupply = {vdd}
 .csparam vlogic = {vddd}
-.csparam tmax = 2n
+* Same largest step as the frame benches, which keeps Newton from running away at the clock edges
+.csparam tmax = 0.1n
 .options method=trap
 
 .control

@@ -35,29 +35,29 @@ event-driven inside the transistor benches.
 ## Results
 
 Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of
-commit 337a442 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
-`build/signoff/integ1/report.json`. An earlier sign-off run of commit 34f7eb3 gave the same
-figures; the commit after 337a442 changes only this page. "Bench run" is `signoff sim signoff/slice.toml BENCH` of this
-work tree at the corner given, before that commit. Every slice figure is from the schematics; the
-drawn core's own row is from its extraction. A row marked open stands
-on the pending list with its reason.
+commit 3e0cc84 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
+`build/signoff/integ1/report.json`. That run ended SIGNOFF FAIL only because five pending rows
+(gain_error, offset, reset_level, wake_up and inl) had nothing failing under them; the commit
+after it removes them and changes no circuit, bench or limit. Every slice row runs on the drawn
+core's merged extraction and the schematics of the other blocks. A row marked open stands on the
+pending list with its reason.
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
-| gain_error | at most 1 % | no figure: the frame transients stop with "timestep too small" | tt | sign-off run | open |
-| offset | at most 5 mV | no figure, as above | tt | sign-off run | open |
-| reset_level | at most 2 mV | no figure, as above | tt | sign-off run | open |
-| conversion | at most 16 mV | 0.61 mV for +0.3 V (re-biased OTA1 before the chopper and the switch resizing) | tt | bench run `build/run/me_d2_0.3` | open |
-| wake_up | at most 16 mV | no figure, as above | every corner | sign-off run | open |
-| power | at most 1.5 mW | 0.96 mW (same frame as the conversion figure) | tt | bench run `build/run/me_d2_0.3` | open |
-| power_down_current | at most 1 uA | 0.495 uA | ff_hot | sign-off run | met |
+| gain_error | at most 1 % | 0.0175 % (-299.43 and +300.46 mV decoded) | tt | sign-off run | met |
+| offset | at most 5 mV | 0.52 mV | tt | sign-off run | met |
+| reset_level | at most 2 mV | 0.48 and 0.55 mV at a common level of -0.3 and +0.3 V | tt | sign-off run | met |
+| conversion | at most 16 mV | 0.57 (tt), 9.34 (ss_cold), 0.37 (ss_hot), 0.52 mV (ff_hot) | every corner | sign-off run | met |
+| wake_up | at most 16 mV | 0.47 (tt), 9.23 (ss_cold), 0.49 (ss_hot), 0.42 mV (ff_hot) | every corner | sign-off run | met |
+| power | at most 1.5 mW | 1.035 mW | tt | sign-off run | met |
+| power_down_current | at most 1 uA | 0.489 uA | ff_hot | sign-off run | met |
 | ota1_gain | at least 60 dB | 68.33 dB, lowest of 30 mismatch samples (highest 72.96) | ss_cold | sign-off run | met |
 | ota1_gain_swing | at least 54 dB | 66.51 dB, lowest of 30 mismatch samples | ss_cold | sign-off run | met |
-| noise | at most 60 uVrms | 49.2 to 52.4 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | sign-off run | met |
+| noise | at most 60 uVrms | 46.2 to 48.7 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | sign-off run | met |
 | noise_stretch | at most 40 uVrms | as above | every corner, 85 C | sign-off run | stretch, missed |
-| integ1_phase_margin (drawn core, extracted) | at least 60 deg | 89.79 deg lowest (tt), 95.20 highest | every corner | sign-off run, `signoff/integ1.toml` | met |
-| integ1/2/3 phase margin | at least 60 deg | 93.49, 93.73, 93.57 deg lowest | every corner | sign-off run | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 122.19, 100.23, 100.44 deg lowest | every corner | sign-off run | met |
+| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.79 deg lowest (tt), 95.20 highest | every corner | sign-off run, `signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 89.82, 93.73, 93.57 deg lowest | every corner | sign-off run | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 119.07, 100.30, 100.51 deg lowest | every corner | sign-off run | met |
 | bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | sign-off run | met |
 | integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | sign-off run, `signoff/integ1.toml` | met |
 | model, INL, logic and flow rows | | not built yet | | | open |
@@ -97,20 +97,21 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 
 | Run | Corner | Simulated time | CPU |
 |---|---|---|---|
-| 29 clocks of the whole slice, a -0.3 V variant of the 20-clock deck on the frame body (`build/run/me_c20_base`), 2 ns largest step | tt | 1.96 us | 177 s |
-| the same, 0.2 ns largest step (`build/run/me_c20_trap02`) | tt | 1.96 us | 288 s |
-| the same, 2 ns and reltol = 2e-3 (`build/run/me_c20_rel`) | tt | 1.96 us | 115 s |
-| a +0.3 V frame, 2 ns largest step (`build/run/me_d2_0.3`) | tt | 17.4 us | 24.2 min |
-| the -0.3 V frame of the first OTA1, 0.2 ns largest step (`build/run/me_step_old`) | tt | 17.4 us | 40.1 min |
-| whole CI (`bash .ci/run`, 8 cores) | all | | 1644 s of wall time, 120 CPU minutes (the frame runs stop early) |
+| a -0.3 V frame on the drawn core, 0.1 ns largest step, first attempt (sign-off run) | tt | 17.4 us | about 31 min |
+| the same frame on the schematic core, 0.1 ns (`build/run/f01m`) | tt | 17.4 us | about 25 min |
+| the same frame on the schematic core with the first slice's control, `tran 0.2n` (run by hand from the deck of `build/run/f01m`) | tt | 17.4 us | 17.3 min, -299.90 mV against -299.85 mV at 0.1 ns |
+| a frame on the 0.08 ns rung of the ladder (sign-off run, the reset-level frames) | tt | 17.4 us | about 40 min |
+| whole CI (`bash .ci/run` of 3e0cc84, 8 cores) | all | | 5210 s of wall time, about 570 CPU minutes |
 
-The bench runs above were taken on 8 cores shared with up to eleven other simulations, so their
-CPU times run high. In the sign-off run each ota1_dc sample took 47 to 59 s of wall time, each
-noise run 55 to 65 s, each loop run 45 to 54 s, each bias_start run 4 s and the power_down run
-145 s; the frame, gain and wake runs stopped after 7 to 955 s. The drawn core's configuration took
-182 s for its four loop runs, 14 s for DRC and 6 s each for LVS and extraction. A frame costs about 6 s of CPU a clock with the 2 ns step, twice the plan's budget of 12
-minutes a frame, and the 13 frame-length runs of a full sign-off exceed the 200 CPU minutes that a
-2-core CI machine allows (pending row `frame-cpu`).
+The frame CPU times were read from the ngspice processes during the runs, with eight
+simulations sharing 8 cores. In the sign-off run nine of the 13 frame-length runs went through on
+their first attempt. The 0 V frame stopped at 4.76 us, the two reset-level frames near their end
+and the ss_hot wake frame at 3.55 us, and each went through on its second attempt. The reset-level
+frames took about 70 minutes of wall time with both attempts, inside the 80 minutes the
+configuration gives a frame bench. The drawn core's configuration took 120 s for its four loop
+runs, 11 s for DRC and 4 s each for LVS and extraction. A frame costs more than twice the plan's
+12 CPU minutes, and the sign-off exceeds the 200 CPU minutes that a 2-core CI machine allows
+(pending row `frame-cpu`).
 
 ## Running it
 
