@@ -115,6 +115,11 @@ took. A run that stops at all three fails the bench. The cause sits in ngspice's
 the kit's PSP version, outside this project, and voltage limiting in the model or a restart from
 the accepted solution in the loader would remove it.
 
+In the sign-off run of commit 3e0cc84, on the drawn core, nine of the 13 frame-length runs went
+through on their first attempt and the other four on their second, at 0.08 ns: the 0 V frame
+(stopped at 4.76 us), both reset-level frames (stopped near their end) and the ss_hot wake frame
+(stopped at 3.55 us). Every frame row was met.
+
 Earlier search
 --------------
 
