@@ -9,7 +9,7 @@ include mk/rtl.mk
 # KLayout's Python, or KLayout itself with the kit's macros
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
 
-.PHONY: all test signoff sim conversion audit switches frame gain wake power_down ota1_dc noise loop bias_start layout integ1 extraction plots clean
+.PHONY: all test signoff sim conversion audit switches frame gain wake power_down ota1_dc noise loop bias_start model logic flow layout integ1 extraction plots clean
 
 all: rtl
 
@@ -29,8 +29,12 @@ sim: rtl extraction
 conversion: rtl extraction
 	signoff sim $(CONFIG) frame --corner tt --at diff=-0.3 --at common=0
 
-frame gain wake power_down ota1_dc noise loop bias_start: rtl extraction
+frame gain wake power_down ota1_dc noise loop bias_start model: rtl extraction
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Logic bench and OpenROAD flow, which no corner bears on
+logic flow: rtl extraction
+	signoff sim $(CONFIG) $@
 
 # Charge audit of the first integrator, one frame's input windows
 DIFF ?= 0.3
@@ -55,8 +59,10 @@ extraction: layout
 		cells/cmfb.spice build/extracted/integ1_merged.spice
 
 # Pictures for the documents
-plots: layout
+plots: rtl extraction
 	$(LAYOUT_RUN) layout/integ1_plot.py
+	signoff sim benches/plots.toml wake_start --corner tt -j 1 --out build/plots/wake
+	python3 scripts/plot_curves.py --wake build/plots/wake/spec/wake_start/tt/wake_start.txt
 
 # Crossed corners, run by hand and never by CI
 # Use make -j2 crossed to keep to two ngspice runs at a time.

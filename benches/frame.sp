@@ -2,6 +2,7 @@ Slice frame conversion
 
 .include cells/slice.spice
 .include benches/include/sequencer.spice
+.include benches/include/decimator.spice
 
 * start 16 clocks in, 1 us after power-down release, when VCMO and VCMI have settled
 .param nstart = 16

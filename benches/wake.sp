@@ -2,6 +2,7 @@ Slice wake-up conversion
 
 .include cells/slice.spice
 .include benches/include/sequencer.spice
+.include benches/include/decimator.spice
 
 * +0.3 V frame that starts 2 us after power-down release
 .param diff = 0.3

@@ -105,11 +105,14 @@ the row says so and the part stands on the pending list (``signoff/pending``).
        Python.
      - serious
      - Y of clock n is decided at the fall of phi1 and captured, with BITVALID, at the rising CLK
-       edge that starts clock n + 1. The decimator must take Y at that edge, run through d_cosim in
-       the frame bench, and fail the bench unless DOUT equals the decoder's value after rounding and
-       clipping.
-     - Not built yet: the decimator is on the pending list with this rule. The capture edge is fixed
-       in the sequencer and in ``model/capture.py``, whose tests catch a capture on the wrong edge.
+       edge that starts clock n + 1. The decimator must take Y at that edge, run beside the
+       sequencer in the frame bench, and fail the bench unless DOUT equals the decoder's value after
+       rounding and clipping.
+     - ``rtl/decimator.sv`` takes Y at that edge. It runs as XSPICE gates in every frame, wake and
+       gain run, and ``scripts/frame_runs.py`` fails the run unless DOUT equals the decoder's code
+       and DVALID is high for exactly the clock after the last bit. The logic bench checks DOUT
+       against its own reference over 95 frames, and ``bitstream/capture.py``'s tests catch a capture
+       on the wrong edge.
    * - 13
      - The wake-up row can pass on the schematic first integrator, although the specification wants
        it with the first integrator extracted, and no configuration checks that layout's DRC and
@@ -120,8 +123,8 @@ the row says so and the part stands on the pending list (``signoff/pending``).
        or stale.
      - The first integrator is drawn by ``layout/integ1.py`` and signed off by
        ``signoff/integ1.toml`` (DRC, LVS, capacitance extraction and its phase-margin row). Its
-       layout key in ``signoff/slice.toml``, which would make the wake bench simulate the
-       extraction, is not given yet and stands on the pending list with its reason.
+       layout key in ``signoff/slice.toml`` makes every slice bench, the wake bench included,
+       simulate the merged extraction that ``make extraction`` builds.
 
 Review of the first transistor slice
 ------------------------------------
@@ -208,3 +211,12 @@ are numbered on from the table above.
        when a run still stops.
      - The run table in the README and the CI time, ``tests/test_frame_runs.py`` for the ladder,
        and every frame row of the sign-off run.
+   * - 22
+     - The plan's 21-bit decimator words cannot hold D for a frame of all ones or all zeros
+       (10878 x 80 + 529396 = 1399636), so the clipped DOUT of a saturated frame would wrap to
+       the wrong sign.
+     - moderate
+     - The third integrator and D keep 22 bits, and the 14-bit scaling is an exact reciprocal
+       product (``doc/notes/decimator-word-width.rst``).
+     - The logic bench's edge frames at ±0.6 V and its random frames, against a reference from the
+       decoder's equations. Every frame run holds DOUT to the decoder's code.

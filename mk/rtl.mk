@@ -1,20 +1,21 @@
-# Sequencer netlist
+# Logic netlists
 
 RTL_BUILD := build/rtl
-SEQUENCER_NETLIST := benches/include/sequencer.spice
-SEQUENCER_BUILT := $(RTL_BUILD)/sequencer.spice
-SEQUENCER_SOURCES := rtl/sequencer.sv scripts/sequencer_netlist.py
+LOGIC_DESIGNS := sequencer decimator
 
-.PHONY: rtl sequencer-netlist
+.PHONY: rtl sequencer-netlist decimator-netlist
 
 # Fail on a committed netlist that the RTL no longer gives
-rtl: $(SEQUENCER_BUILT)
-	@cmp -s $(SEQUENCER_BUILT) $(SEQUENCER_NETLIST) || { echo "rtl: $(SEQUENCER_NETLIST) differs from $(SEQUENCER_BUILT); run make sequencer-netlist"; exit 1; }
+rtl: $(foreach design,$(LOGIC_DESIGNS),$(RTL_BUILD)/$(design).spice)
+	@for design in $(LOGIC_DESIGNS); do \
+		cmp -s $(RTL_BUILD)/$$design.spice benches/include/$$design.spice || \
+		{ echo "rtl: benches/include/$$design.spice differs from $(RTL_BUILD)/$$design.spice; run make $$design-netlist"; exit 1; }; \
+	done
 
-# Synthesise the sequencer into XSPICE primitives
-$(SEQUENCER_BUILT): $(SEQUENCER_SOURCES)
-	python3 scripts/sequencer_netlist.py $@
+# Synthesise each design into XSPICE primitives
+$(RTL_BUILD)/%.spice: rtl/%.sv scripts/logic_netlist.py
+	python3 scripts/logic_netlist.py --design $* $@
 
-# Renew the committed netlist
-sequencer-netlist: $(SEQUENCER_BUILT)
-	cp $(SEQUENCER_BUILT) $(SEQUENCER_NETLIST)
+# Renew a committed netlist
+sequencer-netlist decimator-netlist: %-netlist: $(RTL_BUILD)/%.spice
+	cp $< benches/include/$*.spice

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model.capture import CaptureError, read_table  # noqa: E402
+from bitstream.capture import CaptureError, read_table  # noqa: E402
 
 COLUMNS = ("time", "v(clk)", "v(y)", "v(bitvalid)", "v(fwin)", "v(swin)", "v(pwin)",
            "v(inp)", "v(inn)", "v(refp)", "v(refn)", "v(xslice.v1p)", "v(xslice.v1n)")

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from frame_runs import BenchError, decode, environment, figures, run_frame  # noqa: E402
+from frame_runs import BenchError, decode_checked, environment, figures, run_frame  # noqa: E402
 
 # Deck figures passed on to the sign-off
 DECK_FIGURES = ("power_mw", "sum_cm_mv", "sum_cm_first_p_mv", "sum_cm_last_p_mv")
@@ -35,10 +35,11 @@ def main(argv=None):
         raise BenchError("the deck printed no " + ", ".join(missing))
     for name in DECK_FIGURES:
         print(f"{name} = {printed[name]:.6g}")
-    result = decode(run)
+    result, code = decode_checked(run, text)
     print(f"attempts = {attempt}")
     print(f"decoded_mv = {result.diff_v * 1e3:.4f}")
     print(f"dout = {result.dout}")
+    print(f"dout_decimator = {code}")
     print(f"error_mv = {abs(result.diff_v - expected) * 1e3:.4f}")
 
 

@@ -6,8 +6,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model.capture import CaptureError, capture_file  # noqa: E402
-from model.decoder import BitstreamError, decode_file  # noqa: E402
+from bitstream.capture import CaptureError, capture_file  # noqa: E402
+from bitstream.decoder import BitstreamError, decode_file  # noqa: E402
 
 
 class PostError(Exception):

@@ -8,8 +8,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.capture import capture_file  # noqa: E402
-from model.decoder import decode_file  # noqa: E402
+from bitstream.capture import HIGH_LIMIT, LOW_LIMIT, capture_file  # noqa: E402
+from bitstream.decoder import DOUT_MIN, decode_file  # noqa: E402
+
+DOUT_BITS = 14
 
 # Largest steps, tried in this order
 # A Newton attempt that runs away to NaN ends an ngspice transient for good, because the kit's
@@ -131,3 +133,34 @@ def decode(work):
     with open(bits_path, "w") as stream:
         stream.write(bits + "\n")
     return decode_file(bits_path)
+
+
+def logic_level(value, supply, name):
+    if LOW_LIMIT * supply < value < HIGH_LIMIT * supply:
+        raise BenchError(f"{name} reads {value:.3f} V, between {LOW_LIMIT} and {HIGH_LIMIT} of {supply} V")
+    return int(value >= 0.5 * supply)
+
+
+def decimator_output(printed, supply):
+    """DOUT that the decimator gave with its one-clock DVALID, read from the deck's levels."""
+    names = ["dvalid_before", "dvalid_level", "dvalid_after"] + [f"dout_level{bit}" for bit in range(DOUT_BITS)]
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise BenchError("the deck printed no " + ", ".join(missing))
+    strobe = [logic_level(printed[name], supply, name) for name in names[:3]]
+    bits = [logic_level(printed[f"dout_level{bit}"], supply, f"DOUT{bit}") for bit in range(DOUT_BITS)]
+    if strobe != [0, 1, 0]:
+        raise BenchError(f"DVALID reads {strobe} in the clocks around the output clock, expected [0, 1, 0]")
+
+    # Two's complement
+    code = sum(bit << index for index, bit in enumerate(bits))
+    return code + 2 * DOUT_MIN if bits[-1] else code
+
+
+def decode_checked(work, text):
+    """Decode a finished run and hold the decimator's DOUT to the decoder's code."""
+    result = decode(work)
+    code = decimator_output(figures(text), vddd())
+    if code != result.dout:
+        raise BenchError(f"decimator DOUT {code} differs from the decoder's {result.dout}")
+    return result, code

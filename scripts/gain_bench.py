@@ -6,15 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from frame_runs import decode, environment, run_frame  # noqa: E402
+from frame_runs import decode_checked, environment, run_frame  # noqa: E402
 
 INPUTS = {"minus": -0.3, "plus": 0.3}
 
 
 def convert(work, name, diff):
     folder = os.path.join(work, name)
-    run, _, attempt = run_frame(folder, "benches/frame.sp", {"diff": diff, "common": 0}, f"{diff:+.1f} V frame")
-    return decode(run).diff_v, attempt
+    run, text, attempt = run_frame(folder, "benches/frame.sp", {"diff": diff, "common": 0}, f"{diff:+.1f} V frame")
+    result, _ = decode_checked(run, text)
+    return result.diff_v, attempt
 
 
 def main():

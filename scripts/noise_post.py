@@ -10,7 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.decoder import p_weight  # noqa: E402
+from bitstream.decoder import p_weight  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 TCLK = 1 / 14.8e6

@@ -14,9 +14,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, CASES)
 
 import generate_cases  # noqa: E402
-from model.capture import (CaptureError, capture, capture_file,  # noqa: E402
+from bitstream.capture import (CaptureError, capture, capture_file,  # noqa: E402
                            read_waveform)
-from model.decoder import decode, parse_bits  # noqa: E402
+from bitstream.decoder import decode, parse_bits  # noqa: E402
 
 with open(os.path.join(CASES, "expected.json")) as _stream:
     EXPECTED = json.load(_stream)

@@ -14,8 +14,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, CASES)
 
 import generate_cases  # noqa: E402
-from model import ideal_loop  # noqa: E402
-from model.decoder import (BitstreamError, FULL_SCALE, decode,  # noqa: E402
+from bitstream import ideal_loop  # noqa: E402
+from bitstream.decoder import (BitstreamError, FULL_SCALE, decode,  # noqa: E402
                            decode_file, parse_bits)
 
 with open(os.path.join(CASES, "expected.json")) as _stream:
@@ -37,7 +37,7 @@ def case_path(name):
 
 
 def run_decoder(*arguments):
-    return subprocess.run([sys.executable, "-m", "model.decoder", *arguments],
+    return subprocess.run([sys.executable, "-m", "bitstream.decoder", *arguments],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -128,7 +128,7 @@ def test_unclipped_value_and_dout(name, volts, dout, clipped, progress):
 
 
 def test_dout_rounding_and_limits(progress):
-    from model.decoder import dout_code
+    from bitstream.decoder import dout_code
     progress("DOUT at chosen D values")
     assert dout_code(0) == (0, False)
     assert dout_code(FULL_SCALE) == (8191, True)

@@ -59,3 +59,40 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(frame_runs.BenchError):
         frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, "0.1n")
+
+
+def decimator_levels(code, strobe=(0, 1, 0), supply=1.2):
+    """Deck figures for a DOUT code and DVALID levels."""
+    bits = code & 0x3FFF
+    printed = {name: supply * level for name, level in zip(("dvalid_before", "dvalid_level", "dvalid_after"), strobe)}
+    printed.update({f"dout_level{bit}": supply * ((bits >> bit) & 1) for bit in range(14)})
+    return printed
+
+
+@pytest.mark.parametrize("code", [4096, -4096, 5, -1234, 8191, -8192, 0])
+def test_decimator_code_is_read(code):
+    print(f"checking that DOUT {code} is read in two's complement")
+    assert frame_runs.decimator_output(decimator_levels(code), 1.2) == code
+
+
+@pytest.mark.parametrize("strobe", [(1, 1, 0), (0, 0, 0), (0, 1, 1)])
+def test_decimator_strobe_must_be_one_clock(strobe):
+    print(f"checking that DVALID {strobe} fails")
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.decimator_output(decimator_levels(77, strobe), 1.2)
+
+
+def test_decimator_level_between_rails_fails():
+    print("checking that a DOUT bit at mid-rail fails")
+    printed = decimator_levels(77)
+    printed["dout_level3"] = 0.6
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.decimator_output(printed, 1.2)
+
+
+def test_decimator_missing_bit_fails():
+    print("checking that a missing DOUT bit fails")
+    printed = decimator_levels(77)
+    del printed["dout_level13"]
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.decimator_output(printed, 1.2)

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "sequencer.sv"
 NETLIST = ROOT / "benches" / "include" / "sequencer.spice"
-GENERATOR = ROOT / "scripts" / "sequencer_netlist.py"
+GENERATOR = ROOT / "scripts" / "logic_netlist.py"
 
 PERIOD = 20.0
 VDDD = 1.2

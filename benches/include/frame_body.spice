@@ -7,6 +7,8 @@
 .csparam tfirst = {(nstart + 3.75)*tclk}
 .csparam tfirstp = {(nstart + 91.75)*tclk}
 .csparam tlastp = {(nstart + 238.75)*tclk}
+.csparam tdvalid = {(nstart + 239.5)*tclk}
+.csparam tclock = {tclk}
 .csparam vsupply = {vdd}
 * Largest step, which the frame bench sets from its ladder. With 2 ns, Newton attempts at the
 * clock edges failed often and one that ran away to NaN ended the run.
@@ -16,7 +18,9 @@
 .control
 * keep the analog truncation tolerance, which XSPICE would cut to 1
 set xtrtol=7
-save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n)
+save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n) v(dvalid)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
++ v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
 * Set the largest step on purpose, because without it the print step would be the largest.
 tran 0.2n $&tend 0 $&tmax uic
 
@@ -43,4 +47,42 @@ meas tran sum_p1_p find v(xslice.s1p) at=$&tlastp
 meas tran sum_p1_n find v(xslice.s1n) at=$&tlastp
 let sum_cm_last_p_mv = (sum_p1_p + sum_p1_n) * 500
 echo "sum_cm_last_p_mv = $&sum_cm_last_p_mv"
+
+* decimator output in the clock after the last bit, and DVALID one clock either side
+let tbefore = tdvalid - tclock
+let tafter = tdvalid + tclock
+meas tran dvalid_before find v(dvalid) at=$&tbefore
+meas tran dvalid_level find v(dvalid) at=$&tdvalid
+meas tran dvalid_after find v(dvalid) at=$&tafter
+echo "dvalid_before = $&dvalid_before"
+echo "dvalid_level = $&dvalid_level"
+echo "dvalid_after = $&dvalid_after"
+meas tran dout_level0 find v(dout0) at=$&tdvalid
+echo "dout_level0 = $&dout_level0"
+meas tran dout_level1 find v(dout1) at=$&tdvalid
+echo "dout_level1 = $&dout_level1"
+meas tran dout_level2 find v(dout2) at=$&tdvalid
+echo "dout_level2 = $&dout_level2"
+meas tran dout_level3 find v(dout3) at=$&tdvalid
+echo "dout_level3 = $&dout_level3"
+meas tran dout_level4 find v(dout4) at=$&tdvalid
+echo "dout_level4 = $&dout_level4"
+meas tran dout_level5 find v(dout5) at=$&tdvalid
+echo "dout_level5 = $&dout_level5"
+meas tran dout_level6 find v(dout6) at=$&tdvalid
+echo "dout_level6 = $&dout_level6"
+meas tran dout_level7 find v(dout7) at=$&tdvalid
+echo "dout_level7 = $&dout_level7"
+meas tran dout_level8 find v(dout8) at=$&tdvalid
+echo "dout_level8 = $&dout_level8"
+meas tran dout_level9 find v(dout9) at=$&tdvalid
+echo "dout_level9 = $&dout_level9"
+meas tran dout_level10 find v(dout10) at=$&tdvalid
+echo "dout_level10 = $&dout_level10"
+meas tran dout_level11 find v(dout11) at=$&tdvalid
+echo "dout_level11 = $&dout_level11"
+meas tran dout_level12 find v(dout12) at=$&tdvalid
+echo "dout_level12 = $&dout_level12"
+meas tran dout_level13 find v(dout13) at=$&tdvalid
+echo "dout_level13 = $&dout_level13"
 .endc

@@ -10,8 +10,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from model.decoder import FRAME_BITS, FULL_SCALE  # noqa: E402
-from model.ideal_loop import (B, DESIGN, quantization_bound,  # noqa: E402
+from bitstream.decoder import FRAME_BITS, FULL_SCALE  # noqa: E402
+from bitstream.ideal_loop import (B, DESIGN, quantization_bound,  # noqa: E402
                               simulate)
 
 HERE = os.path.dirname(os.path.abspath(__file__))

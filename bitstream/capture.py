@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.decoder import F_CLOCKS, FRAME_BITS
+from bitstream.decoder import F_CLOCKS, FRAME_BITS
 
 COLUMNS = ("time", "v(clk)", "v(y)", "v(bitvalid)")
 LOOKBACK = 1e-9

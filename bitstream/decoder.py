@@ -117,7 +117,7 @@ def write_json_atomic(path, payload):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.decoder",
+        prog="python3 -m bitstream.decoder",
         description="Decode the 228 bits of one frame into VF - VS and DOUT.")
     parser.add_argument("bitsfile")
     parser.add_argument("--json", metavar="OUT",

@@ -14,7 +14,7 @@ clocks with a zero input. Two slices interleave at a 100 kHz pixel rate; this is
                 P bottom plates shorted      |                                                  |
                               passive summer <- a1 V1 + a2 V2 + a3 V3 <------------------------+
                                    |
-                      StrongARM + SR latch -> Y -> sequencer, decoder
+                      StrongARM + SR latch -> Y -> sequencer and decimator -> DOUT[13:0], DVALID
  CLK -> clock generator -> drivers <- sequencer (RTL synthesised to XSPICE gates), chopper state
  PD  -> bias (beta multiplier, start-up, VCMO = VDDA/2, VCMI, VCMC) -> OTAs, CMFB
 ```
@@ -27,10 +27,14 @@ it, and `signoff/integ1.toml` signs it off on its extracted netlist. `make extra
 extraction's fingers back into the schematic's devices (`scripts/merge_extraction.py`), and every
 slice bench loads that netlist in place of the core's schematic. OTA1 is chopped once a clock in phi1 at
 its input gates, fold nodes and PMOS cascode sources, from a chopper state that the sequencer
-clears in the reset of every frame. The sequencer is synthesisable SystemVerilog
-(`rtl/sequencer.sv`). Yosys maps it to gates and flops, and `scripts/sequencer_netlist.py` writes
-them as XSPICE primitives (`benches/include/sequencer.spice`, generated and committed), which run
-event-driven inside the transistor benches.
+clears in the reset of every frame. The sequencer and the decimator are synthesisable
+SystemVerilog (`rtl/sequencer.sv`, `rtl/decimator.sv`, with `rtl/control.sv` as their common top).
+Yosys maps each to gates and flops, and `scripts/logic_netlist.py` writes them as XSPICE
+primitives (`benches/include/sequencer.spice` and `benches/include/decimator.spice`, generated and
+committed), which run event-driven inside the transistor benches. Every frame run fails unless the
+decimator's DOUT equals the Python decoder's code from the same bits. `model/loop_model.sv` is the
+real-number model of the loop, driven by the same RTL in Icarus, and `flow/` runs the kit's stock
+OpenROAD flow on the logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
@@ -39,7 +43,8 @@ commit 3e0cc84 with an empty HOME, with its reports in `build/signoff/slice/repo
 `build/signoff/integ1/report.json`. That run ended SIGNOFF FAIL only because five pending rows
 (gain_error, offset, reset_level, wake_up and inl) had nothing failing under them; the commit
 after it removes them and changes no circuit, bench or limit. Every slice row runs on the drawn
-core's merged extraction and the schematics of the other blocks. A row marked open stands on the
+core's merged extraction and the schematics of the other blocks. The model, logic and flow rows
+come from single bench runs with the decimator added, named in the run table. A row marked open stands on the
 pending list with its reason.
 
 | Row | Limit | Figure | Corner | Run | State |
@@ -60,9 +65,12 @@ pending list with its reason.
 | integ1/2/3 CMFB phase margin | at least 45 deg | 119.07, 100.30, 100.51 deg lowest | every corner | sign-off run | met |
 | bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | sign-off run | met |
 | integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | sign-off run, `signoff/integ1.toml` | met |
-| model, INL, logic and flow rows | | not built yet | | | open |
+| model_agreement | at most 0.5 % | 0.156 % (model 299.99 mV against transistors 300.46 mV at +0.3 V) | tt | model bench run | met |
+| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | model bench run | stretch, met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 121722 checks over 95 frames, 0 unknown outputs | none | logic bench run | met |
+| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.88 and hold 0.32 ns (slow), setup 19.67 and hold 0.14 ns (fast) | slow and fast Liberty, 5 % derate | flow bench run | met |
 
-The decoded values of the frames are the unclipped VF - VS from `model/decoder.py`. The noise
+The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
 the first integrator held in its transfer phase, groups the sources by device and part, and
 carries OTA1's own devices through the chopped weights, currents at the summing nodes through the
@@ -90,8 +98,8 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 |---|---|---|
 | switch table, worst row at ss_cold | input sample 6.0 time constants of its whole path against 7 (open); every other switch 10 or more | `make switches`, `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
-| planted faults | drain vias on the first finger only (layout, caught by LVS), bias divider enabled by PDB (circuit, caught by the power_down_current row) | sign-off run, both caught |
-| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the slice | sign-off run; the estimate is summed from the cells' capacitor sizes |
+| planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 95 frames fail in the logic bench) | see the run column of each |
+| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the analog slice. The logic (sequencer and decimator) takes 50400 um2 of standard cells, placed at 35 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from the flow bench run |
 
 ### Run table
 
@@ -101,6 +109,10 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | the same frame on the schematic core, 0.1 ns (`build/run/f01m`) | tt | 17.4 us | about 25 min |
 | the same frame on the schematic core with the first slice's control, `tran 0.2n` (run by hand from the deck of `build/run/f01m`) | tt | 17.4 us | 17.3 min, -299.90 mV against -299.85 mV at 0.1 ns |
 | a frame on the 0.08 ns rung of the ladder (sign-off run, the reset-level frames) | tt | 17.4 us | about 40 min |
+| a +0.3 V frame with the decimator in XSPICE gates, first attempt (`build/run/dec_frame_tt`, `signoff sim ... frame --corner tt`) | tt | 17.4 us | 32.5 min, decoded 300.46 mV, DOUT 4102 from both the decimator and the decoder |
+| model bench (`build/run/model_tt`, `signoff sim ... model --corner tt`): its frame, the three block benches and the model | tt | 17.4 us and the block ramps | about 35 min, of it about 32 in the frame's first attempt |
+| logic bench (`build/run/logic`): 95 frames in Icarus and the reset test | none | | about 1.4 s |
+| flow bench (`build/run/flow`): OpenROAD flow on 2 threads and timing at both corners | none | | about 10 min of wall time, 14.3 CPU minutes in the flow's steps |
 | whole CI (`bash .ci/run` of 3e0cc84, 8 cores) | all | | 5210 s of wall time, about 570 CPU minutes |
 
 The frame CPU times were read from the ngspice processes during the runs, with eight
@@ -116,8 +128,9 @@ runs, 11 s for DRC and 4 s each for LVS and extraction. A frame costs more than 
 ## Running it
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, Icarus Verilog, Yosys with
-read_slang, KLayout with its Python module, Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off tool. Only a run whose last line reads
+read_slang, KLayout with its Python module, OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off
+tool. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list
 (`signoff/pending`).
 
@@ -133,9 +146,13 @@ project's sign-off tool. Only a run whose last line reads
 | `make audit DIFF=0.3` | the charge audit of the first integrator over a frame's input windows |
 | `make switches` | the switch table at ss_cold and tt, written to `doc/switches.rst` |
 | `make crossed` | each block's shortest bench at the crossed corners (by hand, not in CI) |
-| `make sequencer-netlist` | renews `benches/include/sequencer.spice` from the RTL |
+| `make model` | the model bench at tt: block figures, a +0.3 V transistor frame and the model in Icarus |
+| `make logic` | the self-checking logic bench and the reset test in Icarus |
+| `make flow` | the stock OpenROAD flow on the sequencer and decimator, with timing at the slow and fast corners |
+| `make plots` | the datasheet's curves under `doc/` |
+| `make sequencer-netlist`, `make decimator-netlist` | renew `benches/include/sequencer.spice` or `decimator.spice` from the RTL |
 
-CI (`.ci/run`) installs the Python packages, checks the committed sequencer netlist against the
+CI (`.ci/run`) installs the Python packages, checks the committed logic netlists against the
 RTL, runs `make test`, draws and extracts the first integrator, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
 
@@ -144,7 +161,7 @@ RTL, runs `make test`, draws and extracts the first integrator, runs `signoff ru
 | Port | Direction | Description |
 |---|---|---|
 | VDDA, VSSA | supply | 1.2 V analog supply (1.08 V to 1.32 V): bias, OTAs, comparator |
-| VDDD, VSSD | supply | 1.2 V digital supply: clock generator, switch drivers, sequencer |
+| VDDD, VSSD | supply | 1.2 V digital supply: clock generator, switch drivers, sequencer, decimator |
 | INP, INN | input | CCD signal, common mode 0.6 V, F and S within +-0.3 V differential |
 | REFP, REFN | input | 0.9 V and 0.3 V, from a source of at most 50 ohm per pin |
 | CLK | input | 14.8 MHz clock |
@@ -153,6 +170,8 @@ RTL, runs `make test`, draws and extracts the first integrator, runs `signoff ru
 | GAP[5:0] | input | idle clocks between the F and S windows (static) |
 | Y | output | decision of clock n, valid from the fall of phi1 in clock n to the next one |
 | BITVALID | output | high while Y belongs to the frame; Y and BITVALID are captured at the rising CLK edge that starts clock n + 1 |
+| DOUT[13:0] | output | two's complement code of the last frame, held until the next DVALID and cleared by PD |
+| DVALID | output | high for the one clock after the frame's last bit |
 
 ## Decoding
 
@@ -160,7 +179,7 @@ A frame gives 228 valid bits: 40 F, 40 S and 148 P. With s = 2Y - 1, S1 is the s
 80 input clocks and T3 the sum over P clocks m = 0 to 147 of (147 - m)(146 - m)/2 s[m]. Then
 D = 10878 S1 + T3, the unclipped VF - VS = 0.6 V D / 435120, and DOUT = round(D 8192 / 435120)
 clipped to -8192 and +8191 (full scale +-0.6 V, one LSB 73.24 uV). The benches judge the unclipped
-value. `python3 -m model.decoder BITSFILE` decodes a bit file, and `python3 -m model.ideal_loop`
+value. `python3 -m bitstream.decoder BITSFILE` decodes a bit file, and `python3 -m bitstream.ideal_loop`
 reruns the coefficient search (see `doc/coefficients.rst`).
 
 ## Layout of the repository
@@ -168,11 +187,14 @@ reruns the coefficient search (see `doc/coefficients.rst`).
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the slice top |
-| `rtl/` | the sequencer |
+| `rtl/` | the sequencer, the decimator and their common top |
+| `model/` | the real-number loop model, its testbench and runner |
+| `logic/` | the self-checking logic bench, the reset test and their command bench |
+| `flow/` | the OpenROAD flow script, its configuration and the flow bench |
 | `layout/` | the first-integrator layout script and its picture script |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | post scripts and the gain command bench |
-| `model/` | ideal loop, capture and decoder in Python |
+| `scripts/` | post scripts, the frame, gain and model command benches, the logic netlist writer and the plot script |
+| `bitstream/` | ideal loop, capture and decoder in Python |
 | `tests/` | pytest tests; `tests/cases/` holds generated test inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the slice and the drawn first integrator, their locked limits and the pending list |
-| `doc/` | design review, coefficients and notes on design failures |
+| `doc/` | datasheet and its curves, design review, coefficients and notes on design failures |
