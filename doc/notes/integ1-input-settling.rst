@@ -34,3 +34,21 @@ switches:
 - Drive SF, SFB, SS and SSB with larger gates. SF and SS now carry about 0.4 pF of NMOS gate
   each, and SFB and SSB about 0.56 pF of PMOS gate (the switch table's AC run at ss_cold).
 - Boost or bootstrap the NMOS gate, which removes the weak point near mid-rail.
+
+Attempts
+--------
+
+Three sizings of the input gates were rated at ss_cold:
+
+1. The first cut, 10 um of NMOS and 20 um of PMOS, sized by Ron at tt. Its resistance rose above
+   10 kohm near mid-rail at ss_cold, and the -0.3 V frame there decoded 135.8 mV off
+   (``doc/notes/integ1-input-switch-ss-cold.rst``).
+2. Gates sized by their worst Ron at ss_cold alone. The width table of the switch table gives
+   3.9 time constants at 40/60 um and 5.3 at 80/120 um, because the load grows with the width.
+3. The width with the least time constant over 40 to 280 um of NMOS at three PMOS ratios, from
+   the same switch-table run. The optimum is flat, with 6.0 time constants at 160/240 um and 5.9
+   at 120/180 and 200/300 um. This is the best figure, and the gates are set to it.
+
+The source's 1 kohm times the whole load, and the 22.7 ns phase at ss_cold, bound the figure
+near 6.0 for any width. Only a change of the drivers' SF and SS phases or of the gate drive, as
+listed above, can reach 7.
