@@ -138,13 +138,10 @@ decoder (``python3 -m bitstream.decoder BITSFILE``) gives the same code and the 
 Results
 -------
 
-"Sign-off run" is the complete ``bash .ci/run`` on a fresh clone of commit 3e0cc84, whose slice
-rows all ran on the drawn first integrator's merged extraction with every other block as its
-schematic. The last four rows come from single bench runs of the same design with the decimator
-added: the model bench (``signoff sim signoff/slice.toml model --corner tt``, folder
-``build/run/model_tt``), the logic bench (``build/run/logic``) and the flow bench
-(``build/run/flow``). The model bench takes OTA1's and OTA2's DC gain and output limits from
-clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V at tt) and the
+"Sign-off run" is the complete ``bash .ci/run`` on a fresh clone of commit b199521, which ended
+SIGNOFF PASS. Its slice rows ran on the drawn first integrator's merged extraction with every
+other block as its schematic. The model bench takes OTA1's and OTA2's DC gain and output limits
+from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V at tt) and the
 comparator's offset from its staircase bench (0.5 mV), runs a +0.3 V transistor frame on the
 extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are estimates from .noise, because
 ngspice has no periodic noise analysis.
@@ -173,7 +170,7 @@ ngspice has no periodic noise analysis.
      - sign-off run
    * - Reset level (VF = VS = ±0.3 V)
      - 2 mV
-     - 0.48 mV, 0.55 mV
+     - 0.47 mV, 0.55 mV
      - tt
      - extracted
      - sign-off run
@@ -185,7 +182,7 @@ ngspice has no periodic noise analysis.
      - sign-off run
    * - Conversion 2 us after PD release, +0.3 V
      - 16 mV
-     - 0.47, 9.23, 0.49, 0.42 mV
+     - 0.46, 9.23, 0.49, 0.43 mV
      - tt, ss_cold, ss_hot, ff_hot
      - extracted
      - sign-off run
@@ -242,25 +239,25 @@ ngspice has no periodic noise analysis.
      - 0.156 % (299.99 against 300.46 mV)
      - tt
      - model and extracted
-     - model bench run
+     - sign-off run
    * - INL over ±0.3 V (stretch)
      - 100 ppm
      - 28.19 ppm of the 1.2 V span
      - tt
      - model
-     - model bench run
+     - sign-off run
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0 of 121722 checks over 95 frames, 0
      - none
      - RTL in Icarus
-     - logic bench run
+     - sign-off run
    * - Routing violations, setup and hold slack
      - 0, 0 ns
      - 0 violations; setup 18.88 ns and hold 0.32 ns (slow), setup 19.67 ns and hold 0.14 ns (fast)
      - slow and fast Liberty, 5 % derate
      - OpenROAD flow
-     - flow bench run
+     - sign-off run
 
 The conversion error at ss_cold is the largest of the corners. It grew from 3.2 mV on the
 schematic core to 9.3 mV on the extraction and has not been traced. Noise meets its row at every
