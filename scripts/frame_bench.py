@@ -40,6 +40,7 @@ def main(argv=None):
     print(f"decoded_mv = {result.diff_v * 1e3:.4f}")
     print(f"dout = {result.dout}")
     print(f"dout_decimator = {code}")
+    print(f"signed_error_mv = {(result.diff_v - expected) * 1e3:.4f}")
     print(f"error_mv = {abs(result.diff_v - expected) * 1e3:.4f}")
 
 
