@@ -62,7 +62,10 @@ Ports
      - 14.8 MHz clock (67.6 ns).
    * - PD
      - input
-     - Power-down, active high. It stops the clocks, switches the bias off and clears the logic.
+     - Power-down, active high. It stops the clocks, switches the bias off and clears the logic
+       at once. The logic's release passes a two-flop synchroniser on CLK, so the logic leaves
+       reset at the third rising CLK edge after PD falls (the fourth when PD falls just before
+       an edge) and ignores START until then.
    * - START
      - input
      - Starts a frame at the next rising CLK edge. It is ignored while a frame runs.
@@ -144,7 +147,8 @@ other block as its schematic. The model bench takes OTA1's and OTA2's DC gain an
 from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V at tt) and the
 comparator's offset from its staircase bench (0.5 mV), runs a +0.3 V transistor frame on the
 extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are estimates from .noise, because
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis. The logic and flow rows come from single bench runs made
+after the PD synchroniser was added, which the sign-off run predates.
 
 .. list-table::
    :header-rows: 1
@@ -248,16 +252,16 @@ ngspice has no periodic noise analysis.
      - sign-off run
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
-     - 0 of 121722 checks over 95 frames, 0
+     - 0 of 125740 checks over 98 frames, 0
      - none
      - RTL in Icarus
-     - sign-off run
+     - ``build/run/logic``
    * - Routing violations, setup and hold slack
      - 0, 0 ns
-     - 0 violations; setup 18.88 ns and hold 0.32 ns (slow), setup 19.67 ns and hold 0.14 ns (fast)
+     - 0 violations; setup 18.96 ns and hold 0.25 ns (slow), setup 19.70 ns and hold 0.10 ns (fast)
      - slow and fast Liberty, 5 % derate
      - OpenROAD flow
-     - sign-off run
+     - ``build/run/flow``
 
 The conversion error at ss_cold is the largest of the corners. It grew from 3.2 mV on the
 schematic core to 9.3 mV on the extraction and has not been traced. Noise meets its row at every
@@ -298,9 +302,9 @@ Area
 The drawn first integrator measures 155.5 um by 303.8 um (47218 um2). The rest of the slice is not
 drawn. Its cap_cmim adds up to 12265 um2, 8800 um2 of it the bias decoupling, and twice that again
 for devices and wiring gives about 25000 um2, so the slice is estimated at about 72000 um2. The
-logic's standard cells take 50400 um2 in the OpenROAD flow, placed at 35 % utilisation. Most of
-it is the decimator's constant products (the input weight and the reciprocal that scales D to
-14 bits).
+logic's standard cells take 51522 um2 in the OpenROAD flow (``build/run/flow``), placed at 34 %
+utilisation. Most of it is the decimator's constant products (the input weight and the reciprocal
+that scales D to 14 bits).
 
 Open items
 ----------

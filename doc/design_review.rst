@@ -111,7 +111,7 @@ the row says so and the part stands on the pending list (``signoff/pending``).
      - ``rtl/decimator.sv`` takes Y at that edge. It runs as XSPICE gates in every frame, wake and
        gain run, and ``scripts/frame_runs.py`` fails the run unless DOUT equals the decoder's code
        and DVALID is high for exactly the clock after the last bit. The logic bench checks DOUT
-       against its own reference over 95 frames, and ``bitstream/capture.py``'s tests catch a capture
+       against its own reference over 98 frames, and ``bitstream/capture.py``'s tests catch a capture
        on the wrong edge.
    * - 13
      - The wake-up row can pass on the schematic first integrator, although the specification wants

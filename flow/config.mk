@@ -6,7 +6,7 @@ SLICE_RTL := $(abspath $(SLICE_FLOW)/../rtl)
 # Design
 export DESIGN_NAME = control
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(SLICE_RTL)/sequencer.sv $(SLICE_RTL)/decimator.sv $(SLICE_RTL)/control.sv
+export VERILOG_FILES = $(SLICE_RTL)/reset_synchroniser.sv $(SLICE_RTL)/sequencer.sv $(SLICE_RTL)/decimator.sv $(SLICE_RTL)/control.sv
 export SDC_FILE = $(SLICE_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

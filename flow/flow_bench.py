@@ -22,6 +22,11 @@ TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
 # OpenSTA returns a huge slack when nothing is timed, so anything beyond this is refused.
 UNTIMED_NS = 1e6
 
+# Second flop of the PD synchroniser, whose output clears every other flop, found by constraint.sdc
+CLEAR_FLOP = "sequencer.synchroniser.clear"
+RESET_CHECKS = {"recovery": "max", "removal": "min"}
+SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", re.MULTILINE)
+
 
 class BenchError(Exception):
     pass
@@ -127,6 +132,17 @@ def sta_script(liberty, netlist, spef, sdc):
         'puts "flow_bench setup_slack_ns [format %.4f [worst_slack -max]]"',
         'puts "flow_bench hold_slack_ns [format %.4f [worst_slack -min]]"',
         "",
+        "# Time the synchronised clear alone",
+        "set clear_flops {}",
+        "catch {set clear_flops [synchroniser_flop clear]}",
+        'puts "flow_bench clear_flops [llength $clear_flops]"',
+        "if {[llength $clear_flops] == 1} {",
+        *[f'  puts "flow_bench {check} begin"\n'
+          f"  report_checks -path_delay {delay} -from $clear_flops -format full -digits 4\n"
+          f'  puts "flow_bench {check} end"'
+          for check, delay in RESET_CHECKS.items()],
+        "}",
+        "",
     ])
 
 
@@ -145,6 +161,33 @@ def parse_slacks(text):
             raise BenchError(f"the {check} slack {values[0]} times no path")
         slacks[check] = value
     return slacks["setup"], slacks["hold"]
+
+
+def parse_reset_slacks(text):
+    """Return the recovery and removal slack (ns) of the worst paths from the synchronised clear."""
+    counts = re.findall(r"^flow_bench clear_flops (\S+)\s*$", text, re.MULTILINE)
+    if counts != ["1"]:
+        raise BenchError(f"the timing report finds {' and '.join(counts) or 'no count of'} flops"
+                         f" named {CLEAR_FLOP} instead of one")
+    slacks = {}
+    for check in RESET_CHECKS:
+        blocks = re.findall(rf"^flow_bench {check} begin$(.*?)^flow_bench {check} end$", text,
+                            re.MULTILINE | re.DOTALL)
+        if len(blocks) != 1:
+            raise BenchError(f"the timing report gives {len(blocks)} {check} reports instead of one")
+        if not re.search(rf"\blibrary {check} time\b", blocks[0]):
+            raise BenchError(f"the worst path from the synchronised clear ends in no {check} check")
+        values = SLACK_LINE.findall(blocks[0])
+        if len(values) != 1:
+            raise BenchError(f"the {check} report gives {len(values)} slacks instead of one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise BenchError(f"unreadable {check} slack {values[0]!r}") from None
+        if not math.isfinite(value) or abs(value) >= UNTIMED_NS:
+            raise BenchError(f"the {check} slack {values[0]} times no path")
+        slacks[check] = value
+    return slacks["recovery"], slacks["removal"]
 
 
 def run_sta(corner, liberty, results, work):
@@ -168,7 +211,7 @@ def run_sta(corner, liberty, results, work):
     log_path.write_text(process.stdout)
     if process.returncode != 0:
         raise BenchError(f"OpenSTA failed at the {corner} corner, see {log_path}")
-    return parse_slacks(process.stdout)
+    return parse_slacks(process.stdout) + parse_reset_slacks(process.stdout)
 
 
 def main():
@@ -186,14 +229,14 @@ def main():
     # Time both corners with a 5 % derate
     figures = {}
     for corner, name in LIBERTY.items():
-        setup, hold = run_sta(corner, platform / "lib" / name, results, work)
-        figures[f"setup_slack_{corner}_ns"] = setup
-        figures[f"hold_slack_{corner}_ns"] = hold
+        slacks = run_sta(corner, platform / "lib" / name, results, work)
+        for check, slack in zip(("setup", "hold", "recovery", "removal"), slacks):
+            figures[f"{check}_slack_{corner}_ns"] = slack
 
     print(f"violations = {violations}")
     for corner in LIBERTY:
-        print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
+        for check in ("setup", "hold", "recovery", "removal"):
+            print(f"{check}_slack_{corner}_ns = {figures[f'{check}_slack_{corner}_ns']:.4f}")
 
 
 if __name__ == "__main__":

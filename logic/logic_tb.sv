@@ -11,6 +11,7 @@ module logic_tb;
     localparam int SETTLE_CLOCKS  = 1;
     localparam int WINDOW_CLOCKS  = 40;
     localparam int RESIDUE_CLOCKS = 148;
+    localparam int SYNC_CLOCKS    = 2;
     localparam int INPUT_BITS     = 2 * WINDOW_CLOCKS;
     localparam int FRAME_BITS     = INPUT_BITS + RESIDUE_CLOCKS;
 
@@ -43,7 +44,8 @@ module logic_tb;
     localparam int PD_INSIDE     = 5;
     localparam int AFTER_PD      = 6;
     localparam int AFTER_IDLE_PD = 7;
-    localparam int KINDS         = 8;
+    localparam int HELD_RELEASE  = 8;
+    localparam int KINDS         = 9;
 
     logic               clk = 1'b0;
     logic               pd;
@@ -108,6 +110,7 @@ module logic_tb;
             PD_INSIDE:     return "power-down inside the frame";
             AFTER_PD:      return "after power-down";
             AFTER_IDLE_PD: return "after idle power-down";
+            HELD_RELEASE:  return "start held across a release";
             default:       return "unknown";
         endcase
     endfunction
@@ -198,10 +201,12 @@ module logic_tb;
     int planned_abandons = 0;
     int kind_count [KINDS];
 
-    bit edge_since_release = 1'b0;
+    // Rising edges since the release of PD
+    // The synchroniser holds the logic cleared through the first SYNC_CLOCKS of them.
+    int edges_since_release = 0;
 
-    always @(posedge clk) if (pd === 1'b0) edge_since_release = 1'b1;
-    always @(posedge pd or negedge pd) edge_since_release = 1'b0;
+    always @(posedge clk) if (pd === 1'b0) edges_since_release++;
+    always @(posedge pd or negedge pd) edges_since_release = 0;
 
     // Drive the S level once the F window closes
     always @(negedge fwin) vin = frame_vs;
@@ -324,8 +329,9 @@ module logic_tb;
                                seen, dvalid, clk_en, chop));
         end else if (pd === 1'b0) begin
             checks++;
-            if (clk_en !== edge_since_release)
-                fail($sformatf("clk_en %b, expected %b", clk_en, edge_since_release));
+            if (clk_en !== (edges_since_release > SYNC_CLOCKS))
+                fail($sformatf("clk_en %b, expected %b %0d edges after release", clk_en,
+                               edges_since_release > SYNC_CLOCKS, edges_since_release));
 
             // Compare the mode levels with the frame clock
             if (busy) position++;
@@ -358,7 +364,8 @@ module logic_tb;
             end
 
             // START counts only when the converter was idle in the clock just seen
-            if (!was_busy && start === 1'b1) accept();
+            // and the coming edge is past the synchroniser's release.
+            if (!was_busy && start === 1'b1 && edges_since_release >= SYNC_CLOCKS) accept();
         end
     end
 
@@ -412,6 +419,9 @@ module logic_tb;
             repeat (clocks) @(posedge clk);
             #(PERIOD / 4) pd = 1'b0;
         end
+
+        // Let a START pulsed next reach the first edge after the synchroniser's release
+        repeat (SYNC_CLOCKS - 1) @(posedge clk);
     endtask
 
     task automatic summary();
@@ -544,6 +554,21 @@ module logic_tb;
             power_down(5.0 + $itor(draw(50)), 1 + draw(10));
             queue_random(AFTER_IDLE_PD);
             convert(draw(3));
+        end
+
+        // Hold START across a release, which must start the frame once clear falls
+        $display("frames with START held across a release");
+        for (int i = 0; i < 3; i++) begin
+            repeat (1 + draw(4)) @(posedge clk);
+            queue_random(HELD_RELEASE);
+            #(5.0 + $itor(draw(40))) pd = 1'b1;
+            #(PERIOD / 4) start = 1'b1;
+            repeat (1 + draw(5)) @(posedge clk);
+            #(PERIOD / 4) pd = 1'b0;
+            wait (busy);
+            @(posedge clk);
+            #(PERIOD / 4) start = 1'b0;
+            wait (!busy);
         end
 
         repeat (5) @(posedge clk);

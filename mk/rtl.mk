@@ -16,6 +16,8 @@ rtl: $(foreach design,$(LOGIC_DESIGNS),$(RTL_BUILD)/$(design).spice)
 $(RTL_BUILD)/%.spice: rtl/%.sv scripts/logic_netlist.py
 	python3 scripts/logic_netlist.py --design $* $@
 
+$(RTL_BUILD)/sequencer.spice: rtl/reset_synchroniser.sv
+
 # Renew a committed netlist
 sequencer-netlist decimator-netlist: %-netlist: $(RTL_BUILD)/%.spice
 	cp $< benches/include/$*.spice

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (
+    ROOT / "rtl" / "reset_synchroniser.sv",
     ROOT / "rtl" / "sequencer.sv",
     ROOT / "rtl" / "decimator.sv",
     ROOT / "rtl" / "control.sv",

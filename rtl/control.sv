@@ -20,12 +20,14 @@ module control (
     output logic               dvalid
 );
 
+    logic clear;
+
     sequencer sequencer (
-        .clk, .pd, .start, .gap, .rst1, .rst23, .fwin, .swin, .pwin, .bitvalid, .clk_en, .chop
+        .clk, .pd, .start, .gap, .rst1, .rst23, .fwin, .swin, .pwin, .bitvalid, .clk_en, .chop, .clear
     );
 
     decimator decimator (
-        .clk, .pd, .rst1, .bitvalid, .y, .dout, .dvalid
+        .clk, .clear, .rst1, .bitvalid, .y, .dout, .dvalid
     );
 
 endmodule

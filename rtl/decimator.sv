@@ -4,7 +4,7 @@
 
 module decimator (
     input  logic               clk,
-    input  logic               pd,
+    input  logic               clear,
     input  logic               rst1,
     input  logic               bitvalid,
     input  logic               y,
@@ -59,8 +59,8 @@ module decimator (
                     : 14'(quotient) - 14'sd8192;
 
     // Count the valid bits of a frame
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
             index  <= 8'd0;
             count  <= 8'sd0;
             first  <= 9'sd0;

@@ -14,7 +14,8 @@ module sequencer (
     output logic       pwin,
     output logic       bitvalid,
     output logic       clk_en,
-    output logic       chop
+    output logic       chop,
+    output logic       clear
 );
 
     typedef enum logic [2:0] {
@@ -35,6 +36,10 @@ module sequencer (
 
     state_t     state, state_next;
     logic [7:0] count, count_next;
+
+    // Synchronise the power-down release
+    // clear also resets the decimator, so PD is synchronised once for the whole logic.
+    reset_synchroniser synchroniser (.clk, .pd, .clear);
 
     // Next state
     always_comb begin
@@ -97,8 +102,8 @@ module sequencer (
     // State and mode registers
     // The mode levels are registered from the next state so that they leave
     // the flops glitch-free, just after the rising edge.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) begin
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) begin
             state <= IDLE;
             count <= 8'd0;
             rst1  <= 1'b0;
@@ -119,25 +124,25 @@ module sequencer (
     end
 
     // Bit window on the falling edge
-    always_ff @(negedge clk or posedge pd) begin
-        if (pd) bitvalid <= 1'b0;
-        else    bitvalid <= fwin | swin | pwin;
+    always_ff @(negedge clk or posedge clear) begin
+        if (clear) bitvalid <= 1'b0;
+        else       bitvalid <= fwin | swin | pwin;
     end
 
     // OTA1 chopper state
     // It is low in both reset clocks, so every frame starts its chopping from the same sign.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd)                        chop <= 1'b0;
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear)                     chop <= 1'b0;
         else if (state_next == RESET)  chop <= 1'b0;
         else                           chop <= ~chop;
     end
 
     // Clock enable
-    // pd clears it at once; it returns at the first rising edge after release,
-    // while both phases are still low.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) clk_en <= 1'b0;
-        else    clk_en <= 1'b1;
+    // PD clears it at once. It returns at the third rising edge after PD falls, one edge after
+    // clear does, while both phases are still low.
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) clk_en <= 1'b0;
+        else       clk_en <= 1'b1;
     end
 
 endmodule

@@ -10,12 +10,13 @@ module sequencer_tb;
     localparam int  WINDOW_CLOCKS  = 40;
     localparam int  RESIDUE_CLOCKS = 148;
     localparam int  FRAME_BITS     = 2 * WINDOW_CLOCKS + RESIDUE_CLOCKS;
+    localparam int  SYNC_CLOCKS    = 2;
 
     logic       clk = 1'b0;
     logic       pd = 1'b0;
     logic       start = 1'b0;
     logic [5:0] gap = 6'd8;
-    logic       rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop;
+    logic       rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop, clear;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -162,6 +163,19 @@ module sequencer_tb;
             fail($sformatf("gap %0d: %0d valid bits, expected %0d", gap_clocks, bit_count, FRAME_BITS));
     endtask
 
+    // Check the synchroniser's clocks after a release
+    // clear falls at the second rising edge, so every output stays low until the third.
+    task automatic hold_in_reset(input string what);
+        repeat (SYNC_CLOCKS) begin
+            if (clear !== 1'b1) fail($sformatf("clear %b before the edge, %s", clear, what));
+            @(posedge clk);
+            #1;
+            if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop} !== 8'b0)
+                fail($sformatf("outputs move while clear is high, %s", what));
+        end
+        if (clear !== 1'b0) fail($sformatf("clear %b after %0d edges, %s", clear, SYNC_CLOCKS, what));
+    endtask
+
     // Start one frame and check it
     task automatic run_frame(input int gap_clocks);
         gap = gap_clocks[5:0];
@@ -182,11 +196,12 @@ module sequencer_tb;
         if (clk_en !== 1'b0) fail("clk_en high in power-down");
         repeat (3) @(posedge clk);
         #10 pd = 1'b0;
+        hold_in_reset("after power-up");
         @(posedge clk);
         #1 check_known("after release");
-        if (clk_en !== 1'b1) fail("clk_en low after the first edge out of power-down");
+        if (clk_en !== 1'b1) fail("clk_en low at the first edge after clear falls");
         if ({rst1, rst23, fwin, swin, pwin, bitvalid} !== 6'b0) fail("not idle after reset");
-        if (chop !== 1'b1) fail("chop did not toggle at the first edge out of power-down");
+        if (chop !== 1'b1) fail("chop did not toggle at the first edge after clear falls");
 
         $display("frame with gap 8");
         run_frame(8);
@@ -228,6 +243,7 @@ module sequencer_tb;
         if ({rst1, rst23, fwin, swin, pwin, bitvalid, clk_en, chop} !== 8'b0)
             fail("outputs move in power-down");
         #10 pd = 1'b0;
+        hold_in_reset("after power-down in the F window");
         @(posedge clk);
         #1;
         if (clk_en !== 1'b1) fail("clk_en not back after power-down");

@@ -38,6 +38,31 @@ flow_bench hold_slack_ns {hold}
 """
 
 
+RESET_OUTPUT = """\
+flow_bench clear_flops {count}
+flow_bench recovery begin
+Startpoint: sequencer.synchroniser.clear$_DFF_PP1_
+Endpoint: decimator.third[4]$_DFF_PP0_
+Path Type: max
+  67.5676   64.4100   library {recovery} time
+            {recovery_slack}   slack (MET)
+flow_bench recovery end
+flow_bench removal begin
+Startpoint: sequencer.synchroniser.clear$_DFF_PP1_
+Endpoint: sequencer.chop$_DFF_PP0_
+Path Type: min
+   0.2100    0.1900   library {removal} time
+            {removal_slack}   slack (MET)
+flow_bench removal end
+"""
+
+
+def reset_output(count=1, recovery="recovery", removal="removal", recovery_slack="61.2040",
+                 removal_slack="0.8120"):
+    return RESET_OUTPUT.format(count=count, recovery=recovery, removal=removal,
+                               recovery_slack=recovery_slack, removal_slack=removal_slack)
+
+
 def test_clean_route_counts_zero():
     print("checking a clean route log and an empty DRC report")
     assert flow_bench.route_violations(ROUTE_LOG.format(drc=0, antenna=0), "") == 0
@@ -109,6 +134,61 @@ def test_repeated_slack_fails():
     text = STA_OUTPUT.format(setup="1.0", hold="0.1") + "flow_bench setup_slack_ns 2.0\n"
     with pytest.raises(BenchError, match="2 setup"):
         flow_bench.parse_slacks(text)
+
+
+def test_reset_slacks_known_answer():
+    print("checking recovery and removal slack of the synchronised clear")
+    assert flow_bench.parse_reset_slacks(reset_output()) == (61.204, 0.812)
+
+
+def test_reset_slacks_keep_order_and_sign():
+    print("checking unequal recovery and removal slacks, one of them missed")
+    text = reset_output(recovery_slack="-0.3000", removal_slack="5.5000")
+    assert flow_bench.parse_reset_slacks(text) == (-0.3, 5.5)
+    text = reset_output(recovery_slack="5.5000", removal_slack="-0.3000")
+    assert flow_bench.parse_reset_slacks(text) == (5.5, -0.3)
+
+
+@pytest.mark.parametrize("count", [0, 2, "x"])
+def test_clear_flop_not_found_once_fails(count):
+    print(f"checking timing output that finds {count} clear flops")
+    with pytest.raises(BenchError, match="instead of one"):
+        flow_bench.parse_reset_slacks(reset_output(count=count))
+
+
+def test_reset_path_ending_in_setup_fails():
+    print("checking a worst path from the clear that ends in a setup check")
+    with pytest.raises(BenchError, match="no recovery check"):
+        flow_bench.parse_reset_slacks(reset_output(recovery="setup"))
+
+
+def test_missing_removal_report_fails():
+    print("checking timing output that stops before the removal report")
+    text = reset_output().split("flow_bench removal begin")[0]
+    with pytest.raises(BenchError, match="0 removal reports"):
+        flow_bench.parse_reset_slacks(text)
+
+
+def test_reset_report_without_paths_fails():
+    print("checking a recovery report that found no path")
+    text = reset_output().replace("            61.2040   slack (MET)\n", "No paths found.\n")
+    with pytest.raises(BenchError, match="0 slacks"):
+        flow_bench.parse_reset_slacks(text)
+
+
+@pytest.mark.parametrize("slack", ["abc", "1e+30", "nan"])
+def test_unreadable_reset_slack_fails(slack):
+    print(f"checking that a removal slack of {slack!r} is refused")
+    with pytest.raises(BenchError, match="removal slack"):
+        flow_bench.parse_reset_slacks(reset_output(removal_slack=slack))
+
+
+def test_sta_script_times_the_clear_from_its_flop():
+    print("checking that the timing script reports from the clear flop alone")
+    script = flow_bench.sta_script("slow.lib", "6_final.v", "6_final.spef", "constraint.sdc")
+    assert "report_checks -path_delay max -from $clear_flops" in script
+    assert "report_checks -path_delay min -from $clear_flops" in script
+    assert "[synchroniser_flop clear]" in script
 
 
 def test_missing_tool_fails(monkeypatch):

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tests" / "sequencer_tb.sv", ROOT / "rtl" / "sequencer.sv"]
+SOURCES = [ROOT / "tests" / "sequencer_tb.sv", ROOT / "rtl" / "reset_synchroniser.sv",
+           ROOT / "rtl" / "sequencer.sv"]
 
 
 def figure(log, name):

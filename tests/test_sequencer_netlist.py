@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "sequencer.sv"
+RTL = [ROOT / "rtl" / "reset_synchroniser.sv", ROOT / "rtl" / "sequencer.sv"]
 NETLIST = ROOT / "benches" / "include" / "sequencer.spice"
 GENERATOR = ROOT / "scripts" / "logic_netlist.py"
 
@@ -174,7 +174,7 @@ def icarus_bench(stimulus, times):
         "    logic pd = 1'b0;",
         "    logic start = 1'b0;",
         "    logic [5:0] gap = 6'd8;",
-        "    logic " + ", ".join(OUTPUTS) + ";",
+        "    logic " + ", ".join(OUTPUTS + ["clear"]) + ";",
         "    sequencer dut (.*);",
         "    initial begin",
         f"        #{rising_edge(0):.3f};",
@@ -269,7 +269,7 @@ def icarus_samples(stimulus, times, tmp_path_factory):
     image = work / "sequencer_stimulus.vvp"
     print("compiling the RTL with the stimulus", flush=True)
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "sequencer_stimulus", "-o", str(image),
-                    str(bench), str(RTL)], check=True, timeout=300)
+                    str(bench)] + [str(path) for path in RTL], check=True, timeout=300)
     print(f"running {stimulus.clock} clocks in Icarus", flush=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr

@@ -32,9 +32,16 @@ SystemVerilog (`rtl/sequencer.sv`, `rtl/decimator.sv`, with `rtl/control.sv` as 
 Yosys maps each to gates and flops, and `scripts/logic_netlist.py` writes them as XSPICE
 primitives (`benches/include/sequencer.spice` and `benches/include/decimator.spice`, generated and
 committed), which run event-driven inside the transistor benches. Every frame run fails unless the
-decimator's DOUT equals the Python decoder's code from the same bits. `model/loop_model.sv` is the
-real-number model of the loop, driven by the same RTL in Icarus, and `flow/` runs the kit's stock
-OpenROAD flow on the logic. `doc/datasheet.rst` is the user guide.
+decimator's DOUT equals the Python decoder's code from the same bits. PD reaches the flops of both
+through one two-flop synchroniser (`rtl/reset_synchroniser.sv`, placed in the sequencer), which
+clears them at once and releases them at the second rising CLK edge after PD falls, so CLKEN
+returns two clocks later than with PD alone. Its output is the digital node `seq_clear` of the
+sequencer's netlist, which the decimator's netlist reads, so a deck that includes `decimator.spice`
+must include `sequencer.spice` too. Icarus and the XSPICE flops have no recovery or removal window,
+so the release is timed in the flow bench, and the logic bench checks in the XSPICE netlists that
+every other flop is cleared from `seq_clear`. `model/loop_model.sv` is the real-number model of the
+loop, driven by the same RTL in Icarus, and `flow/` runs the kit's stock OpenROAD flow on the
+logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
@@ -44,8 +51,15 @@ commit b199521 with an empty HOME, with its reports in `build/signoff/slice/repo
 planted fault caught, in 6063 s. Its analog figures equal those of the earlier sign-off run of
 3e0cc84 to the last printed digit, so adding the decimator's gates to the frames moved no decoded
 value. Every slice row runs on the drawn core's merged extraction and the schematics of the other
-blocks. The model, logic and flow figures were also made by the single bench runs named in the run
-table, with the same values.
+blocks. The model figures were also made by the single bench run named in the run table, with the
+same values. The sign-off run predates the PD synchroniser, so the logic and flow rows give the
+single bench runs made after it (`build/run/logic` and `build/run/flow`). The frame, wake, gain and
+model benches have not been run with it. On a 27-clock run at tt whose frame starts at the fourth
+CLK edge (`clocks20` of `benches/crossed.toml`), the slice still starts on time with the
+synchroniser, giving the same 20 F samples, 23 comparator clocks and 19 decisions (12 ones) as
+before (`build/run/clocks20_tt`, against `build/run/clocks20_tt_before`). Only the summing-node
+common mode at the first F transfer moved, from 286.76 to 291.18 mV, because CLKEN now rises with
+the frame's first reset clock instead of two clocks before it.
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
@@ -67,8 +81,8 @@ table, with the same values.
 | integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | sign-off run, `signoff/integ1.toml` | met |
 | model_agreement | at most 0.5 % | 0.156 % (model 299.99 mV against transistors 300.46 mV at +0.3 V) | tt | sign-off run | met |
 | inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | sign-off run | stretch, met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 121722 checks over 95 frames, 0 unknown outputs | none | sign-off run | met |
-| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.88 and hold 0.32 ns (slow), setup 19.67 and hold 0.14 ns (fast) | slow and fast Liberty, 5 % derate | sign-off run | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the 126 flops of the XSPICE netlists | none | `build/run/logic` | met |
+| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | `build/run/flow` | met |
 
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
@@ -98,8 +112,8 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 |---|---|---|
 | switch table, worst row at ss_cold | input sample 6.0 time constants of its whole path against 7 (open); every other switch 10 or more | `make switches`, `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
-| planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 95 frames fail in the logic bench) | see the run column of each |
-| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the analog slice. The logic (sequencer and decimator) takes 50400 um2 of standard cells, placed at 35 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from the flow bench run |
+| planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
+| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
 
 ### Run table
 
@@ -111,8 +125,8 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | a frame on the 0.08 ns rung of the ladder (sign-off run, the reset-level frames) | tt | 17.4 us | about 40 min |
 | a +0.3 V frame with the decimator in XSPICE gates, first attempt (`build/run/dec_frame_tt`, `signoff sim ... frame --corner tt`) | tt | 17.4 us | 32.5 min, decoded 300.46 mV, DOUT 4102 from both the decimator and the decoder |
 | model bench (`build/run/model_tt`, `signoff sim ... model --corner tt`): its frame, the three block benches and the model | tt | 17.4 us and the block ramps | about 35 min, of it about 32 in the frame's first attempt |
-| logic bench (`build/run/logic`): 95 frames in Icarus and the reset test | none | | about 1.4 s |
-| flow bench (`build/run/flow`): OpenROAD flow on 2 threads and timing at both corners | none | | about 10 min of wall time, 14.3 CPU minutes in the flow's steps |
+| logic bench (`build/run/logic`): the clear check, 98 frames in Icarus and the reset test | none | | about 2.2 s |
+| flow bench (`build/run/flow`): OpenROAD flow on 2 threads and timing at both corners | none | | 1208 s of wall time, 30.6 CPU minutes of user time in the flow's steps, with other simulations sharing the 8 cores |
 | whole CI (`bash .ci/run` of 3e0cc84, 8 cores) | all | | 5210 s of wall time, about 570 CPU minutes |
 | whole CI (`bash .ci/run` of b199521, 8 cores), the sign-off run | all | | 6063 s of wall time; about 650 CPU minutes, estimated as the run of 3e0cc84 plus the model and flow benches and the two new faults' runs (the whole CPU time was not measured) |
 
@@ -167,7 +181,7 @@ RTL, runs `make test`, draws and extracts the first integrator, runs `signoff ru
 | INP, INN | input | CCD signal, common mode 0.6 V, F and S within +-0.3 V differential |
 | REFP, REFN | input | 0.9 V and 0.3 V, from a source of at most 50 ohm per pin |
 | CLK | input | 14.8 MHz clock |
-| PD | input | power-down, active high |
+| PD | input | power-down, active high; clears the logic at once, which leaves reset at the third rising CLK edge after PD falls (the fourth when PD falls just before an edge) |
 | START | input | starts a frame at the next rising CLK edge |
 | GAP[5:0] | input | idle clocks between the F and S windows (static) |
 | Y | output | decision of clock n, valid from the fall of phi1 in clock n to the next one |
@@ -189,7 +203,7 @@ reruns the coefficient search (see `doc/coefficients.rst`).
 | Folder | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the slice top |
-| `rtl/` | the sequencer, the decimator and their common top |
+| `rtl/` | the sequencer with its PD synchroniser, the decimator and their common top |
 | `model/` | the real-number loop model, its testbench and runner |
 | `logic/` | the self-checking logic bench, the reset test and their command bench |
 | `flow/` | the OpenROAD flow script, its configuration and the flow bench |

@@ -16,7 +16,7 @@ To run the flow alone into a folder of your choice, use:
 
 Every result, log and report is written below WORK_DIR, and nothing below FLOW_HOME. When HOME is unset or cannot be written, the script gives the tools a home inside WORK_DIR. The flow needs no root rights.
 
-A run on two threads takes about 9.5 minutes of wall time and 16 minutes of CPU, most of it in detailed routing.
+A run on two threads took 20 minutes of wall time (`build/run/flow`, with other simulations sharing the machine) and 30.6 CPU minutes of user time, 23.7 of them in detailed routing.
 
 ## Figures
 
@@ -27,10 +27,14 @@ A run on two threads takes about 9.5 minutes of wall time and 16 minutes of CPU,
 | `hold_slack_slow_ns` | worst hold or removal slack at slow_1p08V_125C |
 | `setup_slack_fast_ns` | worst setup or recovery slack at fast_1p32V_m40C |
 | `hold_slack_fast_ns` | worst hold or removal slack at fast_1p32V_m40C |
+| `recovery_slack_slow_ns`, `recovery_slack_fast_ns` | recovery slack of the worst path from the synchronised clear, at each corner |
+| `removal_slack_slow_ns`, `removal_slack_fast_ns` | removal slack of the worst path from the synchronised clear, at each corner |
 
 The DRC count is the last one in the detailed router's log (`5_2_route.log`), and it must agree with the number of entries in the final DRC report (`5_route_drc.rpt`). The antenna count is taken from the antenna check that follows detailed routing.
 
 Each corner is timed in its own OpenSTA session on `6_final.v` with the flow's extracted `6_final.spef` and `constraint.sdc`. The clock is propagated, and a derate of 0.95 early and 1.05 late is set on cells and nets.
+
+The recovery and removal figures come from `report_checks -path_delay max` and `-path_delay min` from the synchroniser's second flop (`sequencer.synchroniser.clear`, found as in the SDC), whose output clears every other flop. The bench fails unless exactly one such flop is found and each report ends in a recovery or a removal check with one readable slack. These checks are also part of the setup and hold figures, which take the worst of every check.
 
 The bench exits with an error on stderr, and prints no figures, when a tool is missing, the flow fails, a report is missing or a figure cannot be read. A slack beyond 10^6 ns is refused, because OpenSTA gives it when no path is timed.
 
@@ -42,7 +46,9 @@ The bench exits with an error on stderr, and prints no figures, when a tool is m
 | other inputs | 13.51 ns input delay (20 % of the period), driven by sg13g2_buf_4 |
 | outputs | 13.51 ns output delay (20 % of the period), 10 fF load |
 
-The analog blocks on either side of the logic run from the same clock, and each of them is given a fifth of the period. Note that `pd` is an asynchronous reset, so its assertion is not timed, but its release is checked for recovery and removal with the same input delay.
+The analog blocks on either side of the logic run from the same clock, and each of them is given a fifth of the period.
+
+`pd` is released asynchronously to `clk`, so its path into the synchroniser's first flop (`sequencer.synchroniser.stage`), the one flop that may go metastable, is a false path. The SDC looks each synchroniser flop up by name among the cells with a register clock pin, because the flow names the tie cell of the first flop's constant input after the flop, and it stops with an error unless it finds exactly one. The path from `pd` into the second flop stays timed for recovery and removal with the input delay above. Its outcome does not matter, because that flop's data input holds the set level while `pd` is released, but it is left timed rather than add a second exception.
 
 ## Flow settings
 
