@@ -26,14 +26,17 @@ rinn inn_in INN 1k
 .csparam vsupply = {vdd}
 .csparam vlogic = {vddd}
 * Same largest step as the frame benches, which keeps Newton from running away at the clock edges
-.csparam tmax = 0.1n
+* A run that still stops can go again on the next rung of their ladder (--at tmax=0.08n).
+.param tmax = 0.1n
+.csparam tmax = {tmax}
 .options method=trap
 
 .control
 * keep the analog truncation tolerance, which XSPICE would cut to 1
 set xtrtol=7
 save v(clk) v(y) i(vdda) v(xslice.s1p) v(xslice.s1n) v(xslice.qp) v(xslice.qn)
-+ v(xslice.v1p) v(xslice.v1n) v(xslice.lat) v(xslice.t1) v(xslice.t2) v(xslice.sf)
++ v(xslice.v1p) v(xslice.v1n) v(xslice.lat) v(xslice.t1) v(xslice.t2) v(xslice.sf) v(xslice.sfb)
++ v(xslice.dp) v(xslice.dn)
 tran 0.2n $&tend 0 $&tmax uic
 
 * analog power after the frame start
@@ -99,6 +102,57 @@ while k <= f_samples
 end
 echo "gap_ns = $&gap_ns"
 echo "sf_lag_ns = $&sf_lag_ns"
+
+* time the input gates against the phi2 switches
+* SF and SFB turn on with P1, so the lead runs from the last fall of T2 or of a DAC switch before
+* each SF sample to the rise of SF or the fall of SFB, whichever comes first. The clear runs from
+* the last of SF's fall and SFB's rise to the next rise of T2 or of a DAC switch. Both must stay
+* positive, and a phi2 switch that does not move in that half clock is skipped.
+let dac = v(xslice.dp) * (v(xslice.dp) ge v(xslice.dn)) + v(xslice.dn) * (v(xslice.dp) lt v(xslice.dn))
+let sf_lead_ns = 1e3
+let sf_clear_ns = 1e3
+let leads = 0
+let clears = 0
+let k = 1
+while k <= f_samples
+  meas tran sf_rise when v(xslice.sf)=$&logic_half rise=$&k td=$&tframe0
+  meas tran sfb_fall when v(xslice.sfb)=$&logic_half fall=$&k td=$&tframe0
+  meas tran sf_fall when v(xslice.sf)=$&logic_half fall=$&k td=$&tframe0
+  meas tran sfb_rise when v(xslice.sfb)=$&logic_half rise=$&k td=$&tframe0
+  let sf_on = (sf_rise lt sfb_fall) * sf_rise + (sf_rise ge sfb_fall) * sfb_fall
+  let sf_off = (sf_fall gt sfb_rise) * sf_fall + (sf_fall le sfb_rise) * sfb_rise
+  let t_back = sf_on - 0.5*tclock
+  meas tran t2_fall when v(xslice.t2)=$&logic_half fall=1 td=$&t_back
+  if t2_fall < sf_on
+    let this_lead = 1e9 * (sf_on - t2_fall)
+    let sf_lead_ns = (this_lead lt sf_lead_ns) * this_lead + (this_lead ge sf_lead_ns) * sf_lead_ns
+    let leads = leads + 1
+  end
+  meas tran dac_fall when dac=$&logic_half fall=1 td=$&t_back
+  if dac_fall < sf_on
+    let this_lead = 1e9 * (sf_on - dac_fall)
+    let sf_lead_ns = (this_lead lt sf_lead_ns) * this_lead + (this_lead ge sf_lead_ns) * sf_lead_ns
+    let leads = leads + 1
+  end
+  if k < f_samples
+    meas tran t2_next when v(xslice.t2)=$&logic_half rise=1 td=$&sf_off
+    let this_clear = 1e9 * (t2_next - sf_off)
+    let sf_clear_ns = (this_clear lt sf_clear_ns) * this_clear + (this_clear ge sf_clear_ns) * sf_clear_ns
+    let clears = clears + 1
+    let t_ahead = sf_off + 0.5*tclock
+    meas tran dac_next when dac=$&logic_half rise=1 td=$&sf_off
+    if dac_next < t_ahead
+      let this_clear = 1e9 * (dac_next - sf_off)
+      let sf_clear_ns = (this_clear lt sf_clear_ns) * this_clear + (this_clear ge sf_clear_ns) * sf_clear_ns
+      let clears = clears + 1
+    end
+  end
+  let k = k + 1
+end
+echo "sf_lead_ns = $&sf_lead_ns"
+echo "sf_clear_ns = $&sf_clear_ns"
+echo "sf_leads = $&leads"
+echo "sf_clears = $&clears"
 
 * read the decisions and the summer output over the F window
 * The summer output is read 0.3 ns before the comparator clock rises, while its plates still

@@ -43,8 +43,8 @@ xna VDDD VSSD AN F2 X1 clockgen_nor2
 xnb VDDD VSSD BN F1 X2 clockgen_nor2
 
 * phase 1 outputs and delays
-xa1 VDDD VSSD X1 A1 clockgen_inv wn=1u wp=2.4u
-xa2 VDDD VSSD A1 P1 clockgen_inv wn=1.5u wp=3.6u  $ 0.1 ns edges into the drivers
+xa1 VDDD VSSD X1 A1 clockgen_inv wn=1.5u wp=3.6u  $ drives the wider P1 buffer
+xa2 VDDD VSSD A1 P1 clockgen_inv wn=4u wp=9.6u  $ 0.1 ns edges into the drivers and both input gates
 xad VDDD VSSD A1 D1 clockgen_delay rl=32u  $ about 1.5 ns of phase delay at tt
 xadb VDDD VSSD D1 P1D clockgen_inv wn=1.5u wp=3.6u
 xaf VDDD VSSD P1D F1 clockgen_delay rl=64u  $ gap above 3 ns at ff_hot
@@ -54,5 +54,5 @@ xb1 VDDD VSSD X2 B1 clockgen_inv wn=1u wp=2.4u
 xb2 VDDD VSSD B1 P2 clockgen_inv wn=1.5u wp=3.6u
 xbd VDDD VSSD B1 D2 clockgen_delay rl=32u
 xbdb VDDD VSSD D2 P2D clockgen_inv wn=1.5u wp=3.6u
-xbf VDDD VSSD P2D F2 clockgen_delay rl=64u
+xbf VDDD VSSD P2D F2 clockgen_delay rl=48u  $ phi1 starts early for the input sample, gap above 3 ns at ff_hot
 .ends clockgen

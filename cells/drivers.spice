@@ -21,6 +21,15 @@ xpb Z B VDD VDD sg13_lv_pmos w=3u l=0.13u
 xpc Z C VDD VDD sg13_lv_pmos w=3u l=0.13u
 .ends drivers_nand3
 
+.subckt drivers_oai21 VDD VSS A B C Z
+xna Z A mid VSS sg13_lv_nmos w=16u l=0.13u  $ stack of two into 0.56 pF of PMOS gate
+xnb Z B mid VSS sg13_lv_nmos w=16u l=0.13u
+xnc mid C VSS VSS sg13_lv_nmos w=16u l=0.13u
+xpa up A VDD VDD sg13_lv_pmos w=12u l=0.13u  $ stack of two, rises after B has fallen
+xpb Z B up VDD sg13_lv_pmos w=12u l=0.13u
+xpc Z C VDD VDD sg13_lv_pmos w=6u l=0.13u  $ static window level
+.ends drivers_oai21
+
 .subckt drivers_nor3 VDD VSS A B C Z
 xna Z A VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ static mode levels, slow edges are fine
 xnb Z B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -59,10 +68,15 @@ xlpwin VDDD VSSD PWIN C1 C1B PWIN2 drivers_latch
 * Each XB is the gate output and X one inverter later, about 50 ps behind.
 xgt1 VDDD VSSD P1 ACT T1B drivers_nand2
 xot1 VDDD VSSD T1B T1 drivers_inv
-xgsf VDDD VSSD P1D FWIN SFB drivers_nand2
-xosf VDDD VSSD SFB SF drivers_inv
-xgss VDDD VSSD P1D SWIN SSB drivers_nand2
-xoss VDDD VSSD SSB SS drivers_inv
+
+* input gates, on with P1 and off with P1D
+* Only their opening must follow the top-plate switch, so they turn on with it, and the input
+* sample no longer loses the lag of P1D and the slow edge of a delayed driver.
+xgsf VDDD VSSD P1 P1D FWIN SFB drivers_oai21
+xosf VDDD VSSD SFB SF drivers_inv wn=6u wp=15u  $ 0.4 pF of NMOS gate
+xgss VDDD VSSD P1 P1D SWIN SSB drivers_oai21
+xoss VDDD VSSD SSB SS drivers_inv wn=6u wp=15u
+
 xgsz VDDD VSSD P1D PWIN SZB drivers_nand2
 xosz VDDD VSSD SZB SZ drivers_inv
 xgt2 VDDD VSSD P2 ACT2 T2B drivers_nand2

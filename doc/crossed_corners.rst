@@ -79,7 +79,11 @@ generator passes when both gaps between phi1 and phi2 are at least 3 ns, the mar
 delays were sized for (see the note "Clock generator non-overlap gap"). The slice run passes when
 the drivers deliver 23 comparator clocks and 20 F samples after the frame start, the fall of T1
 leads the rise of T2 and the fall of SF in every clock, and no decision is left undecided half a
-clock after the comparator is clocked. The number of ones and the summer's gain from V1 to the
+clock after the comparator is clocked. Because SF and SFB turn on with phi1, the run also prints
+the shortest lead from the fall of T2 or of the DAC switch to the first of SF and SFB turning on
+(``sf_lead_ns``) and the shortest clear from the last of them turning off to the next rise of T2
+or of the DAC switch (``sf_clear_ns``), and both must be positive. The runs listed below predate
+these two figures. The number of ones and the summer's gain from V1 to the
 comparator input are listed for comparison with tt.
 
 Results

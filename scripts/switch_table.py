@@ -507,7 +507,7 @@ def path_preset(ctx, p, control):
 
 class Row:
     def __init__(self, block, title, devices, level, path, rule, start=None, end=None, clock=0,
-                 clocks=None, end_rises=False):
+                 clocks=None, end_rises=False, also=None):
         self.block = block
         self.title = title
         self.devices = devices
@@ -519,6 +519,7 @@ class Row:
         self.clock = clock
         self.clocks = clocks
         self.end_rises = end_rises
+        self.also = also
 
 
 def build_rows(netlist):
@@ -531,9 +532,11 @@ def build_rows(netlist):
     rows = []
 
     # Rate the first integrator
+    # The input gates turn on with the top-plate switch, so the path starts at the later of the two
     gate = [i1 + "xsfpn", i1 + "xsfpp"]
     rows.append(Row("integ1", "premodulator (F and S)", gate, "input",
-                    lambda c, g=gate: path_input(c, i1, g, i1 + "xt1p"), 7, gate[0], i1 + "xt1p"))
+                    lambda c, g=gate: path_input(c, i1, g, i1 + "xt1p"), 7, gate[0], i1 + "xt1p",
+                    also=i1 + "xt1p"))
     zero = [i1 + "xszn", i1 + "xszp"]
     rows.append(Row("integ1", "zero sample, plate short", zero, "plates",
                     lambda c: path_zero(c, i1, zero, [i1 + "xt1p", i1 + "xt1n"]), 10, zero[0], i1 + "xt1p"))
@@ -817,7 +820,17 @@ def measure_section(netlist, rows):
                   f"meas tran start_{k} when v({start_net})=$&threshold {start_edge}=1 td={clock_edge - PERIOD / 4:.6g}",
                   f"meas tran end_{k} when v({end_net})=$&threshold {end_edge}=1 td=$&start_{k}",
                   f'echo "start_{k} = $&start_{k}"', f'echo "end_{k} = $&end_{k}"']
+        if row.also is not None:
+            also_net, also_edge = also_net_edge(netlist, row)
+            lines += [f"let also_{k} = -1",
+                      f"meas tran also_{k} when v({also_net})=$&threshold {also_edge}=1 td={clock_edge - PERIOD / 4:.6g}",
+                      f'echo "also_{k} = $&also_{k}"']
     return lines
+
+
+def also_net_edge(netlist, row):
+    leaf = netlist.leaf(row.also)
+    return leaf.nodes[1], "rise" if leaf.model.endswith("nmos") else "fall"
 
 
 # Results
@@ -895,6 +908,13 @@ def collect(run_dir, log, composites, mos_sizes, caps, rows):
         start, end = values.get(f"start_{k}"), values.get(f"end_{k}")
         if start is None or end is None or start < 0 or end < 0:
             raise TableError(f"phase of {row.block} {row.title} was not measured")
+        if row.also is not None:
+            also = values.get(f"also_{k}")
+            if also is None or also < 0:
+                raise TableError(f"start of {row.block} {row.title} at {row.also} was not measured")
+            if also >= end:
+                raise TableError(f"{row.also} turns on after the phase of {row.block} {row.title} ends")
+            start = max(start, also)
         if not 5e-9 < end - start < PERIOD / 2:
             raise TableError(f"phase of {row.block} {row.title} is {1e9 * (end - start):.2f} ns")
         phases[k] = end - start
@@ -1037,8 +1057,10 @@ def write_doc(path, netlist, by_corner, candidates):
             "drivers run there on the gate loads of every switch that they drive. A phase starts at",
             "the mid-supply crossing of the switch's own gate and ends when the switch that closes",
             "the sample opens (the top-plate switch in sampling and in the transfer, the comparator",
-            "clock for the summer). Reset phases are the two reset clocks of the first integrator",
-            f"and the {HELD_CLOCKS} clocks that the second and third integrators are held.", "",
+            "clock for the summer). The input gates turn on with the top-plate switch, so the input",
+            "sample starts at the later of the two gates. Reset phases are the two reset clocks of",
+            f"the first integrator and the {HELD_CLOCKS} clocks that the second and third integrators are",
+            "held.", "",
             "Each row turns the path that its switch closes into a linear RC network. Every",
             "switch in it takes its worst Ron over the levels that it passes, and every node",
             "takes the capacitance of each capacitor and device terminal on it, with half the",

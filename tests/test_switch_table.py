@@ -207,3 +207,39 @@ def test_closest_rows_in_both_orders():
     assert not tight.passed and loose.passed
     assert [line.row.block for line in st.closest_rows([tight, loose], 1)] == ["a"]
     assert [line.row.block for line in st.closest_rows([loose, tight], 1)] == ["a"]
+
+
+def test_input_phase_starts_at_the_later_gate(tmp_path):
+    print("starting the input phase at the later of its gate and the top-plate switch, in both orders")
+    netlist = st.Netlist(st.read_netlists([TINY]), top="top")
+    row = st.Row("pair", "input", ["xa.xn"], "vcmo", None, 7, "xa.xn", "xb.xn", also="xb.xn")
+    write_sweep(tmp_path / "switch_ron.txt", " v-sweep ron_0\n 0 100\n 1 100\n")
+    size = netlist.leaf("xa.xn").size()
+    caps = "".join(f"cap_m0{code} = 1E-15\n" for code in "dsog")
+
+    def phase(log):
+        return st.collect(str(tmp_path), log + caps, [(size,)], [size], [], [row]).phases[0]
+
+    assert phase("start_0 = 1E-08\nalso_0 = 1.2E-08\nend_0 = 3.6E-08\n") == pytest.approx(24e-9)
+    assert phase("start_0 = 1.2E-08\nalso_0 = 1E-08\nend_0 = 3.6E-08\n") == pytest.approx(24e-9)
+    for log in ("start_0 = 1E-08\nend_0 = 3.6E-08\n",
+                "start_0 = 1E-08\nalso_0 = -1\nend_0 = 3.6E-08\n",
+                "start_0 = 1E-08\nalso_0 = 3.7E-08\nend_0 = 3.6E-08\n"):
+        with pytest.raises(st.TableError):
+            phase(log)
+
+
+def test_input_row_measures_both_gates():
+    print("writing the start of the input phase at both gates")
+    netlist = st.load_netlist()
+    rows = st.build_rows(netlist)
+    first = netlist.instance("integ1")
+    lines = st.measure_section(netlist, rows)
+    index = [k for k, row in enumerate(rows) if row.title == "premodulator (F and S)"][0]
+    assert rows[index].also == first + "xt1p"
+    start = [line for line in lines if line.startswith(f"meas tran start_{index} ")][0]
+    also = [line for line in lines if line.startswith(f"meas tran also_{index} ")][0]
+    assert "when v(sf)=" in start and " rise=1 " in start
+    assert "when v(t1)=" in also and " rise=1 " in also
+    assert not any(line.startswith("meas tran also_") and not line.startswith(f"meas tran also_{index} ")
+                   for line in lines)

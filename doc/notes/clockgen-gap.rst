@@ -22,3 +22,38 @@ Fix
 The delayed-phase stage now uses 32 um of rppd and the feedback stage
 64 um. The gap is 3.9 ns at ff_hot and the delayed phases lag by 1.2 to
 1.4 ns there.
+
+Start of phi1
+-------------
+
+The input sample of the first integrator turns on with phi1, so every nanosecond that phi1
+starts earlier adds to its settling. The gap from the fall of phi2 to the rise of phi1 is set by
+the phase 2 feedback stage, and at 64 um it was 3.80 ns at ff_hot and 7.12 ns at ss_cold. The
+stage now uses 48 um of rppd. The clock generator testbench (``benches/clockgen.sp`` through
+``benches/crossed.toml``, schematic of the cell) then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phi1 to phi2 gap (ns)
+     - phi2 to phi1 gap (ns)
+     - Delayed-phase lag (ns)
+     - Run
+   * - ff_hot
+     - 3.82
+     - 3.24
+     - 1.25
+     - ``build/run/cg_ff_hot_chk``
+   * - ss_cold
+     - 7.17
+     - 6.24
+     - 2.55
+     - ``build/run/cg_ss_cold_chk``
+
+At 40 um the phi2 to phi1 gap fell to 2.95 ns at ff_hot and 2.90 ns at the ff_cold crossing, so
+48 um is the shortest stage that keeps 3 ns at every fast corner (3.18 ns at ff_cold at 48 um,
+``build/run/cg_ff_cold_48``). A stronger driver in front of the resistor (2 um and 4.8 um instead
+of 0.5 um and 1.2 um, 56 um of rppd) gave 3.45 ns at ff_hot and 6.52 ns at ss_cold, the same
+spread as the plain stage, so the spread comes from the resistor and MIM corners and not from the
+driver. The phi1 to phi2 gap keeps its 64 um stage, because a shorter one would only lengthen phi2.

@@ -4,9 +4,9 @@ Input sample settling at ss_cold
 What failed
 -----------
 
-The switch table (``make switches``) rates the premodulator of the first integrator at 6.0 time
+The switch table (``make switches``) rated the premodulator of the first integrator at 6.0 time
 constants of its whole path in its phase at ss_cold, against the 7 that the input sample needs.
-Every other row of the table meets its rule.
+Every other row of the table met its rule.
 
 Cause
 -----
@@ -18,27 +18,56 @@ pin and the bottom plate with junction and channel capacitance, and the source a
 gives 1 kohm times the whole load. The slowest time constant therefore has a flat minimum of
 3.8 ns near 160 um of NMOS and 240 um of PMOS (the width table in the switch table), above the
 design review's hand estimate of 3.0 to 3.6 ns. The schematic of the drawn block holds no wiring,
-so the layout adds a little to that. The phase is 22.7 ns at ss_cold, because the gate turns on
-with the delayed phase and its wide gates slow the driver's edge, and 22.7 ns over 3.8 ns gives
+so the layout adds a little to that. The phase was 22.7 ns at ss_cold, because the gate turned on
+with the delayed phase and its wide gates slowed the driver's edge, and 22.7 ns over 3.8 ns gives
 6.0.
 
 Fix
 ---
 
-Open. The input gates are set at their optimum width. The row needs changes outside the
-switches:
+The drivers now turn the input gates on with phi1 and off with the delayed phase. An OAI21 gate
+of P1, P1D and the window level drives SFB (and SSB) directly, with 16 um NMOS and 12 um series
+PMOS for the 0.56 pF of PMOS gate, and a 6 um and 15 um inverter drives the 0.4 pF of NMOS gate
+on SF (and SS). The input gates still open with P1D, after the top-plate switch, so the sampling
+instant stays with T1. The clock generator's P1
+buffer grows to 4 um and 9.6 um to carry the two new gates, and its phase 2 feedback stage drops
+from 64 um to 48 um of rppd, so phi1 starts about 0.9 ns earlier at ss_cold while the gap from
+phi2 to phi1 stays above 3 ns at ff_hot (note "Clock generator non-overlap gap").
 
-- Turn the input gates on with phi1 and off with the delayed phase. Only the opening must follow
-  the top-plate switch, and the phase would then be close to the 26.8 ns of the top-plate
-  switch, about 7 time constants with little margin.
-- Drive SF, SFB, SS and SSB with larger gates. SF and SS now carry about 0.4 pF of NMOS gate
-  each, and SFB and SSB about 0.56 pF of PMOS gate (the switch table's AC run at ss_cold).
-- Boost or bootstrap the NMOS gate, which removes the weak point near mid-rail.
+The switch table now starts the input sample at the later of the two rising gates (SF and T1),
+because both turn on with phi1. T1 rises 0.16 ns ahead of SF at ss_cold, so the phase starts at
+SF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tau (ns)
+     - Phase (ns)
+     - Time constants
+     - Rule
+   * - ss_cold
+     - 3.786
+     - 27.5
+     - 7.3
+     - 7
+   * - tt
+     - 2.770
+     - 29.5
+     - 10.6
+     - 7
+
+Both rows come from ``make switches`` (run folder ``build/run/switches_table``, corners ss_cold
+and tt). Every other row keeps its rule at ss_cold. The phi1 rows gain up to 0.8 ns and the phi2
+rows lose 0.1 to 0.2 ns, because P1D falls a little later behind the larger P1 buffer (DAC to
+REFN 13.2 time constants, the integ2 and integ3 bottom plates 12.4). The reset rows of the first
+integrator read 11.0 instead of 11.3 time constants because the table now counts the 150 fF of
+wiring on V1P and V1N that the slice netlist carries, which the last table predates.
 
 Attempts
 --------
 
-Three sizings of the input gates were rated at ss_cold:
+The first three attempts sized the input gates at ss_cold:
 
 1. The first cut, 10 um of NMOS and 20 um of PMOS, sized by Ron at tt. Its resistance rose above
    10 kohm near mid-rail at ss_cold, and the -0.3 V frame there decoded 135.8 mV off
@@ -50,5 +79,15 @@ Three sizings of the input gates were rated at ss_cold:
    at 120/180 and 200/300 um. This is the best figure, and the gates are set to it.
 
 The source's 1 kohm times the whole load, and the 22.7 ns phase at ss_cold, bound the figure
-near 6.0 for any width. Only a change of the drivers' SF and SS phases or of the gate drive, as
-listed above, can reach 7.
+near 6.0 for any width, so the drivers were changed:
+
+4. SF and SS on with P1 and off with P1D, through an OAI21 of 8 um NMOS and a 4 um and 10 um
+   inverter. The phase grew to 26.4 ns against the top-plate switch's 26.8 ns, 7.0 time
+   constants (6.97), still short of the rule (``build/run/sw_try1``, ss_cold).
+5. The same gates at 16 um and 6 um and 15 um, the larger P1 buffer and the shorter phase 2
+   feedback stage, as described above. The phase is 27.5 ns and the figure 7.3 time constants,
+   the figure now in the table. The width table keeps its flat optimum at this phase, with 7.1
+   time constants at 120/180 um and 7.2 at 200/300 um.
+
+Boosting the NMOS gate was not tried. It would lower the worst Ron near mid-rail, where both
+devices sit close to threshold, but it takes a gate above the supply.
