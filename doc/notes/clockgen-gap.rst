@@ -40,20 +40,29 @@ stage now uses 48 um of rppd. The clock generator testbench (``benches/clockgen.
      - phi2 to phi1 gap (ns)
      - Delayed-phase lag (ns)
      - Run
+   * - tt
+     - 4.92
+     - 4.21
+     - 1.66
+     - ``build/run/clockgen_tt``
    * - ff_hot
      - 3.82
      - 3.24
      - 1.25
      - ``build/run/cg_ff_hot_chk``
+   * - ff_cold (crossed)
+     - 3.76
+     - 3.19
+     - 1.23
+     - ``build/run/clockgen_ff_cold``
    * - ss_cold
      - 7.17
      - 6.24
      - 2.55
-     - ``build/run/cg_ss_cold_chk``
+     - ``build/run/clockgen_ss_cold``
 
 At 40 um the phi2 to phi1 gap fell to 2.95 ns at ff_hot and 2.90 ns at the ff_cold crossing, so
-48 um is the shortest stage that keeps 3 ns at every fast corner (3.18 ns at ff_cold at 48 um,
-``build/run/cg_ff_cold_48``). A stronger driver in front of the resistor (2 um and 4.8 um instead
-of 0.5 um and 1.2 um, 56 um of rppd) gave 3.45 ns at ff_hot and 6.52 ns at ss_cold, the same
+48 um is the shortest of the stages tried that keeps 3 ns at every fast corner. A stronger driver
+in front of the resistor (2 um and 4.8 um instead of 0.5 um and 1.2 um, 56 um of rppd) gave 3.45 ns at ff_hot and 6.52 ns at ss_cold, the same
 spread as the plain stage, so the spread comes from the resistor and MIM corners and not from the
 driver. The phi1 to phi2 gap keeps its 64 um stage, because a shorter one would only lengthen phi2.

@@ -91,3 +91,58 @@ near 6.0 for any width, so the drivers were changed:
 
 Boosting the NMOS gate was not tried. It would lower the worst Ron near mid-rail, where both
 devices sit close to threshold, but it takes a gate above the supply.
+
+Slice runs
+----------
+
+Every slice run below loads the merged extraction of the first integrator (``make extraction``)
+and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Result
+     - Run folder
+   * - 27-clock slice run
+     - ss_cold
+     - 23 comparator clocks, 20 F samples, T1 to T2 gap 7.14 ns, SF lag 3.14 ns, SF lead
+       3.59 ns, SF clear 4.00 ns, 19 decisions with none undecided
+     - ``build/run/clocks20_ss_cold``
+   * - 27-clock slice run
+     - tt
+     - 23 comparator clocks, 20 F samples, T1 to T2 gap 4.91 ns, SF lag 2.03 ns, SF lead
+       2.51 ns, SF clear 2.87 ns, 19 decisions with none undecided
+     - ``build/run/clocks20_tt``
+   * - 27-clock slice run, 0.08 ns largest step
+     - ff_hot
+     - 23 comparator clocks, 20 F samples, T1 to T2 gap 3.80 ns, SF lag 1.51 ns, SF lead
+       1.97 ns, SF clear 2.29 ns, 19 decisions with none undecided
+     - ``build/run/clocks20_ff_hot_008``
+   * - power_down
+     - ff_hot
+     - 0.489 uA from VDDA, against at most 1 uA (0.489 uA before the change)
+     - ``build/run/pd_ff_hot``
+   * - clock generator testbench
+     - ss_cold
+     - gaps 7.17 and 6.24 ns, delayed-phase lag 2.55 ns (note "Clock generator non-overlap gap")
+     - ``build/run/clockgen_ss_cold``
+   * - -0.3 V frame
+     - ss_cold
+     - decoded -310.22 mV (signed error -10.22 mV, against -309.34 mV before the change), DOUT
+       -4236 from the decimator and the decoder, 0.516 mW, first attempt
+     - ``build/run/frame_m03_ss_cold``
+
+The lead runs from the fall of T2 or of the DAC switch to the first of SF and SFB turning on, and
+the clear from the last of them turning off to the next rise of T2 or of the DAC switch, each the
+shortest over the F window. SS and SSB come from the same gates on the same loads and were not
+timed separately. The 27-clock run at ff_hot first stopped at 0.643 us with "timestep too small"
+at a rise of the comparator clock (``build/run/clocks20_ff_hot``), the kind of stop that the
+frame benches meet at the fast corner, and went through on the frame ladder's 0.08 ns step.
+
+The -0.3 V frame at ss_cold moved by 0.88 mV. Its error is the ss_cold offset that the input
+sample does not set, and the 16 mV conversion row is still met. The same frame at tt stopped on
+its first attempt at 9.90 us with "timestep too small" after about 39 CPU minutes
+(``build/run/frame_m03_tt``). Its second attempt, at 0.08 ns, was stopped by hand after 22 CPU
+minutes, so no tt frame figure exists yet for this change.
