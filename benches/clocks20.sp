@@ -18,6 +18,7 @@ vinn inn_in 0 pwl(0 {0.6 - (common + diff/2)/2} {tswap} {0.6 - (common + diff/2)
 rinn inn_in INN 1k
 
 .include benches/include/frame_sources.spice
+.include benches/include/step_windows.spice
 
 .csparam tend = {tend}
 .csparam tclock = {tclk}
@@ -25,19 +26,31 @@ rinn inn_in INN 1k
 .csparam tfirst = {(nstart + 3.75)*tclk}
 .csparam vsupply = {vdd}
 .csparam vlogic = {vddd}
-* Same largest step as the frame benches, which keeps Newton from running away at the clock edges
-* A run that still stops can go again on the next rung of their ladder (--at tmax=0.08n).
-.param tmax = 0.1n
+* Same step control as the first rung of the frame benches
+* A run that still stops can go again on the next rung of their ladder (--at tmax=0.16n).
+.param tmax = 0.2n
 .csparam tmax = {tmax}
 .options method=trap
+.options klu
 
 .control
 * keep the analog truncation tolerance, which XSPICE would cut to 1
 set xtrtol=7
-save v(clk) v(y) i(vdda) v(xslice.s1p) v(xslice.s1n) v(xslice.qp) v(xslice.qn)
+save v(clk) v(y) i(vdda) v(stepwin) v(xslice.s1p) v(xslice.s1n) v(xslice.qp) v(xslice.qn)
 + v(xslice.v1p) v(xslice.v1n) v(xslice.lat) v(xslice.t1) v(xslice.t2) v(xslice.sf) v(xslice.sfb)
 + v(xslice.dp) v(xslice.dn)
 tran 0.2n $&tend 0 $&tmax uic
+rusage all
+
+* largest accepted step inside the switching windows
+let n = length(time)
+let last = n - 1
+let prev = n - 2
+let inside = v(stepwin) ge 0.999
+let both = inside[1,$&last] * inside[0,$&prev]
+let accepted = time[1,$&last] - time[0,$&prev]
+let window_step_max_ns = 1e9 * vecmax(accepted * both)
+echo "window_step_max_ns = $&window_step_max_ns"
 
 * analog power after the frame start
 meas tran idda avg i(vdda) from=$&tframe0 to=$&tend

@@ -220,3 +220,86 @@ are numbered on from the table above.
        product (``doc/notes/decimator-word-width.rst``).
      - The logic bench's edge frames at ±0.6 V and its random frames, against a reference from the
        decoder's equations. Every frame run holds DOUT to the decoder's code.
+
+Review of the signed-off slice
+------------------------------
+
+The signed-off slice was profiled on 27-clock runs, a 27-clock run at ss_cold was read as
+waveforms, and the decimator and decoder were run against an independent ideal loop. One reviewer
+then read the revised plan. The findings are numbered on from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - A frame cost about 31 CPU minutes, because its step was pinned at the 0.1 ns limit almost
+       everywhere (19046 accepted points in 27 clocks, 74 % of the CPU in device evaluation), and
+       the sign-off took about 650 CPU minutes.
+     - serious
+     - Short steps only where the switching needs them, truncation error elsewhere, KLU tried. The
+       switching windows could not be held by a bench element without costing more than they
+       saved (``doc/notes/slice-simulation-time.rst``), so the frames take a uniform larger step
+       limit with KLU and keep the ladder as the fallback.
+     - Every frame run prints its CPU minutes, attempts and largest accepted step inside the
+       switching windows. The README's run table, the CI time, and the ``frame-cpu`` row of
+       ``signoff/pending`` while the budget is missed.
+   * - 24
+     - At ss_cold the extracted slice decoded -0.3 V and +0.3 V 9.34 and 9.23 mV off, against 0.37
+       to 0.57 mV at the other corners.
+     - serious
+     - The charge audit on the extraction at ss_cold finds the cause, which is removed
+       (``doc/notes/integ1-ss-cold-offset.rst``).
+     - The project's rows ``conversion_goal`` and ``wake_goal`` (2 mV at every corner) and the
+       charge audit run.
+   * - 25
+     - Windows tied to the CLK edges alone miss recorded runaways: the supply ramp, the drivers'
+       latches early in the ramp, an attempt 7.6 ns after an edge at ss_hot and the power-down
+       release.
+     - serious
+     - The switching windows cover the supply ramp, the power-down release and 25 ns after every
+       CLK edge (the last switching edge at ss_cold is 14.7 ns after it). Every step inside them is
+       bounded by the step limit.
+     - The largest accepted step inside the windows, printed by every frame run and by the
+       27-clock ``clocks20`` runs at ss_cold and ss_hot. The ladder reruns of the sign-off.
+   * - 26
+     - Breakpoints do not hold a short step, since ngspice cuts the step to a tenth after each one
+       and then lets it double.
+     - serious
+     - No breakpoint train is used. Bench capacitors whose own truncation error would hold the step
+       were tried and rejected (row 23).
+     - ``doc/notes/slice-simulation-time.rst``.
+   * - 27
+     - A sign-off budget of 300 CPU minutes left no room for reruns or for more extracted blocks.
+     - serious
+     - The sign-off budget stays at 200 CPU minutes, with reruns counted.
+     - The README's run table and the CI time.
+   * - 28
+     - The ss_cold error is an offset, not a gain shift. The premodulator flips only the input, so
+       constant charge added after it is not cancelled.
+     - moderate
+     - The frame benches print the signed error (``signed_error_mv``), the project's row
+       ``zero_ss_cold`` runs a 0 V frame at ss_cold, and the charge audit separates the mean error
+       per transfer from the part that depends on the step.
+     - The ``zero_ss_cold`` row and the charge audit run.
+   * - 29
+     - Neither Icarus nor the XSPICE flip-flops model recovery or removal, so a logic bench passes
+       with or without a power-down synchroniser.
+     - moderate
+     - PD reaches the logic through a two-flip-flop synchroniser (``rtl/reset_synchroniser.sv``),
+       raw PD is a false path only into its first flip-flop, and the flow bench prints the
+       recovery and removal slack of the synchronised clear at both Liberty corners.
+     - The flow bench's recovery and removal figures, and the logic bench's structural count of
+       clears that do not come from the synchroniser (added to its failures).
+   * - 30
+     - On a slower 8-core machine the same frames took about 55 CPU minutes instead of 31, and
+       three frames' second attempts ran past their bench's 100 minutes.
+     - serious
+     - Each saving is stated as a ratio to the 0.1 ns control run on the same machine, and the
+       budgets are held on the slower machine.
+     - The README's run table and the CI time.

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from frame_runs import BenchError, decode_checked, environment, figures, run_frame  # noqa: E402
+from frame_runs import BenchError, decode_checked, environment, figures, report_run, run_frame  # noqa: E402
 
 # Deck figures passed on to the sign-off
 DECK_FIGURES = ("power_mw", "sum_cm_mv", "sum_cm_first_p_mv", "sum_cm_last_p_mv")
@@ -28,15 +28,15 @@ def main(argv=None):
         expected = arguments.diff
 
     # Run and decode
-    run, text, attempt = run_frame(work, arguments.deck, params, os.path.basename(arguments.deck))
-    printed = figures(text)
+    run = run_frame(work, arguments.deck, params, os.path.basename(arguments.deck))
+    printed = figures(run.text)
     missing = [name for name in DECK_FIGURES if name not in printed]
     if missing:
         raise BenchError("the deck printed no " + ", ".join(missing))
     for name in DECK_FIGURES:
         print(f"{name} = {printed[name]:.6g}")
-    result, code = decode_checked(run, text)
-    print(f"attempts = {attempt}")
+    result, code = decode_checked(run.work, run.text)
+    report_run(run)
     print(f"decoded_mv = {result.diff_v * 1e3:.4f}")
     print(f"dout = {result.dout}")
     print(f"dout_decimator = {code}")

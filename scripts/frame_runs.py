@@ -1,5 +1,6 @@
 """Frame runs with a ladder of step limits."""
 
+import collections
 import os
 import re
 import subprocess
@@ -15,17 +16,24 @@ DOUT_BITS = 14
 
 # Largest steps, tried in this order
 # A Newton attempt that runs away to NaN ends an ngspice transient for good, because the kit's
-# PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. Another
-# step limit moves the time points off that attempt (doc/notes/frame-timestep-too-small.rst).
-STEP_LADDER = ("0.1n", "0.08n", "0.125n")
+# PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. A
+# shorter step limit lowers the rate of such attempts and moves the time points off the one that
+# stopped the run (doc/notes/frame-timestep-too-small.rst).
+STEP_LADDER = (
+    {"tmax": "0.2n"},
+    {"tmax": "0.16n"},
+    {"tmax": "0.125n"},
+)
 
-STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
 
 
 class BenchError(Exception):
     pass
+
+
+FrameRun = collections.namedtuple("FrameRun", "work text attempts cpu_minutes")
 
 
 def environment(name):
@@ -52,18 +60,25 @@ def inline_benches(text):
     return "\n".join(lines)
 
 
-def write_deck(folder, deck_name, params, largest_step):
+def rung_text(rung):
+    return ", ".join(f"{name} {value}" for name, value in rung.items())
+
+
+def write_deck(folder, deck_name, params, rung):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     body = inline_benches("\n".join(project_text(deck_name).splitlines()[1:])).splitlines()
 
-    # Set the largest step
-    steps = [index for index, line in enumerate(body) if STEP_LINE.match(line)]
-    if len(steps) != 1:
-        raise BenchError(f"{deck_name} sets its largest step {len(steps)} times, not once")
-    body[steps[0]] = f".csparam tmax = {largest_step}"
+    # Set the step control of this rung
+    for name, value in rung.items():
+        pattern = re.compile(rf"^\.(cs)?param\s+{name}\s*=", re.IGNORECASE)
+        lines = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(lines) != 1:
+            raise BenchError(f"{deck_name} sets {name} {len(lines)} times, not once")
+        keyword = body[lines[0]].split()[0]
+        body[lines[0]] = f"{keyword} {name} = {value}"
 
-    lines = [f"Frame from {deck_name}, largest step {largest_step}s", f".include {header}", f".include {netlist}"]
+    lines = [f"Frame from {deck_name}, step control {rung_text(rung)}", f".include {header}", f".include {netlist}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "frame.sp")
@@ -96,24 +111,45 @@ def judge_log(text):
     raise BenchError("ngspice failed: " + " | ".join(errors[:3]))
 
 
+def run_ngspice(deck, work):
+    """Run one transient; return its exit code and CPU seconds."""
+    with open(os.path.join(work, "run.log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_frame(folder, deck_name, params, label):
-    """Run the frame down the step ladder; return the folder of the run that went through."""
-    for attempt, step in enumerate(STEP_LADDER, 1):
+    """Run the frame down the step ladder; return the run that went through, its log and attempts."""
+    cpu = 0.0
+    for attempt, rung in enumerate(STEP_LADDER, 1):
         work = os.path.join(folder, f"attempt{attempt}")
-        deck = write_deck(work, deck_name, params, step)
-        print(f"{label}: attempt {attempt} with a largest step of {step}s in {work}", flush=True)
-        with open(os.path.join(work, "run.log"), "w") as log:
-            code = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+        deck = write_deck(work, deck_name, params, rung)
+        print(f"{label}: attempt {attempt} with {rung_text(rung)} in {work}", flush=True)
+        code, seconds = run_ngspice(deck, work)
+        cpu += seconds
         with open(os.path.join(work, "run.log")) as stream:
             text = stream.read()
         stop = judge_log(text)
         if stop is None and code == 0:
-            print(f"{label}: attempt {attempt} ran through", flush=True)
-            return work, text, attempt
+            print(f"{label}: attempt {attempt} ran through in {seconds / 60:.1f} CPU minutes", flush=True)
+            return FrameRun(work, text, attempt, cpu / 60)
         if stop is None:
             raise BenchError(f"{label}: ngspice exited with code {code}")
-        print(f"{label}: attempt {attempt} stopped at {stop * 1e6:.4f} us, timestep too small", flush=True)
-    raise BenchError(f"{label}: every step limit of {', '.join(STEP_LADDER)} stopped with timestep too small")
+        print(f"{label}: attempt {attempt} stopped at {stop * 1e6:.4f} us, timestep too small, "
+              f"after {seconds / 60:.1f} CPU minutes", flush=True)
+    raise BenchError(f"{label}: every rung of the step ladder stopped with timestep too small")
+
+
+def report_run(run, prefix=""):
+    """Print the attempts, CPU time and largest window step of a frame run."""
+    largest = figures(run.text).get("window_step_max_ns")
+    if largest is None:
+        raise BenchError(f"{run.work}: the deck printed no window_step_max_ns")
+    print(f"{prefix}attempts = {run.attempts}")
+    print(f"{prefix}cpu_minutes = {run.cpu_minutes:.2f}")
+    print(f"{prefix}window_step_max_ns = {largest:.4f}")
 
 
 def figures(text):

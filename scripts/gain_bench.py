@@ -6,16 +6,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from frame_runs import decode_checked, environment, run_frame  # noqa: E402
+from frame_runs import decode_checked, environment, report_run, run_frame  # noqa: E402
 
 INPUTS = {"minus": -0.3, "plus": 0.3}
 
 
 def convert(work, name, diff):
     folder = os.path.join(work, name)
-    run, text, attempt = run_frame(folder, "benches/frame.sp", {"diff": diff, "common": 0}, f"{diff:+.1f} V frame")
-    result, _ = decode_checked(run, text)
-    return result.diff_v, attempt
+    run = run_frame(folder, "benches/frame.sp", {"diff": diff, "common": 0}, f"{diff:+.1f} V frame")
+    result, _ = decode_checked(run.work, run.text)
+    return result.diff_v, run
 
 
 def main():
@@ -28,9 +28,9 @@ def main():
 
     # Report each frame
     decoded = {}
-    for name, (value, attempt) in results.items():
+    for name, (value, run) in results.items():
         decoded[name] = value
-        print(f"{name}_attempts = {attempt}")
+        report_run(run, f"{name}_")
         print(f"{name}_decoded_mv = {value * 1e3:.4f}")
 
     # Gain against (VF - VS) / 0.6 V

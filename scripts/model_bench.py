@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from frame_runs import (FIGURE_LINE, ROOT, BenchError, decode_checked, environment, error_line,  # noqa: E402
-                        figures, project_text, run_frame)
+                        figures, project_text, report_run, run_frame)
 
 sys.path.insert(0, ROOT)
 
@@ -142,10 +142,9 @@ def block_parameters(work):
 
 
 def transistor_frame(work):
-    run, text, attempt = run_frame(os.path.join(work, "frame"), "benches/frame.sp",
-                                   {"diff": DIFF, "common": 0}, f"{DIFF:+.1f} V frame")
-    result, _ = decode_checked(run, text)
-    return result.diff_v, attempt
+    run = run_frame(os.path.join(work, "frame"), "benches/frame.sp", {"diff": DIFF, "common": 0}, f"{DIFF:+.1f} V frame")
+    result, _ = decode_checked(run.work, run.text)
+    return result.diff_v, run
 
 
 def decoded(frame):
@@ -174,10 +173,10 @@ def main():
         frame_job = pool.submit(transistor_frame, work)
         block_job = pool.submit(block_parameters, work)
         parameters = block_job.result()
-        transistor_value, attempt = frame_job.result()
+        transistor_value, run = frame_job.result()
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
-    print(f"frame_attempts = {attempt}")
+    report_run(run, "frame_")
     print(f"transistor_mv = {transistor_value * 1e3:.4f}")
 
     # Run the model at the frame's input and over the sweep

@@ -1,9 +1,8 @@
-"""Capture and frame post script tests."""
+"""Capture and frame decode tests."""
 
 import json
 import os
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -12,11 +11,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, CASES)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
+import frame_runs  # noqa: E402
 import generate_cases  # noqa: E402
 from bitstream.capture import (CaptureError, capture, capture_file,  # noqa: E402
                            read_waveform)
-from bitstream.decoder import decode, parse_bits  # noqa: E402
+from bitstream.decoder import BitstreamError, decode, parse_bits  # noqa: E402
 
 with open(os.path.join(CASES, "expected.json")) as _stream:
     EXPECTED = json.load(_stream)
@@ -153,58 +154,37 @@ def test_missing_waveform_fails(tmp_path, progress):
     progress("missing waveform rejected")
 
 
-# Frame post script
+# Capture and decode of a finished frame run
 
-def run_post(directory, diff, vddd=None):
-    environment = dict(os.environ, SIGNOFF_DIR=str(directory), SIGNOFF_VDD="1.2",
-                       SIGNOFF_DIFF=str(diff))
-    environment.pop("SIGNOFF_VDDD", None)
+def decode_run(directory, vddd=None, monkeypatch=None):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     if vddd is not None:
-        environment["SIGNOFF_VDDD"] = str(vddd)
-    return subprocess.run([sys.executable, "scripts/frame_post.py"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+        monkeypatch.setenv("SIGNOFF_VDDD", str(vddd))
+    return frame_runs.decode(str(directory))
 
 
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name.strip()] = value.strip()
-    return found
-
-
-@pytest.mark.parametrize("diff, error_mv", [(KNOWN_DIFF, 0.0), (0.25, 50.0), (0.35, 50.0)])
-def test_frame_post(diff, error_mv, tmp_path, progress):
+def test_frame_run_decodes(tmp_path, monkeypatch, progress):
     shutil.copy(case_path("frame_known.txt"), tmp_path / "frame.txt")
-    completed = run_post(tmp_path, diff, vddd=VDDD)
-    printed = figures(completed.stdout)
-    progress(f"diff {diff}: error_mv = {printed.get('error_mv')}")
-    assert completed.returncode == 0, completed.stdout
-    assert float(printed["error_mv"]) == pytest.approx(error_mv, abs=1e3 * BOUND)
-    assert float(printed["decoded_mv"]) == pytest.approx(1e3 * KNOWN_DIFF, abs=1e3 * BOUND)
-    assert int(printed["dout"]) == 4096
+    result = decode_run(tmp_path, VDDD, monkeypatch)
+    progress(f"decoded {result.diff_v * 1e3:.4f} mV, DOUT {result.dout}")
+    assert result.diff_v == pytest.approx(KNOWN_DIFF, abs=BOUND)
+    assert result.dout == 4096
     assert (tmp_path / "frame.bits").read_text().strip() == KNOWN_BITS
 
 
+def test_frame_run_takes_the_digital_supply(tmp_path, monkeypatch, progress):
+    shutil.copy(case_path("frame_known.txt"), tmp_path / "frame.txt")
+    with pytest.raises(CaptureError):
+        decode_run(tmp_path, VDDD * 2, monkeypatch)
+    progress("a digital supply twice the waveform's rejected")
+
+
 @pytest.mark.parametrize("name", ["frame_227.txt", "frame_garbled.txt", "frame_midlevel.txt", None])
-def test_frame_post_fails(name, tmp_path, progress):
-    (tmp_path / "frame.bits").write_text(KNOWN_BITS + "\n")
+def test_frame_run_decode_fails(name, tmp_path, monkeypatch, progress):
     if name:
         shutil.copy(case_path(name), tmp_path / "frame.txt")
-    completed = run_post(tmp_path, KNOWN_DIFF)
-    progress(f"{name}: exit {completed.returncode}, {completed.stdout.strip().splitlines()[-1]}")
-    assert completed.returncode != 0
-    assert "error_mv" not in completed.stdout
+    with pytest.raises((CaptureError, BitstreamError)) as caught:
+        decode_run(tmp_path, VDDD, monkeypatch)
+    progress(f"{name}: {caught.value}")
     assert not (tmp_path / "frame.bits").exists()
-
-
-def test_frame_post_without_diff(tmp_path, progress):
-    shutil.copy(case_path("frame_known.txt"), tmp_path / "frame.txt")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    environment.pop("SIGNOFF_DIFF", None)
-    completed = subprocess.run([sys.executable, "scripts/frame_post.py"], cwd=ROOT,
-                               env=environment, capture_output=True, text=True)
-    progress(f"without SIGNOFF_DIFF: exit {completed.returncode}")
-    assert completed.returncode != 0
-    assert "SIGNOFF_DIFF" in completed.stdout

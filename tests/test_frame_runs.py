@@ -37,15 +37,50 @@ def test_step_stop_is_told_from_other_errors():
 
 
 def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
-    print("checking the written deck's step limit and input")
+    print("checking the written deck's step control and input")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, "0.08n")
+    path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, {"tmax": "0.07n"})
     text = open(path).read()
-    assert ".csparam tmax = 0.08n" in text
-    assert ".csparam tmax = 0.1n" not in text
+    assert ".csparam tmax = 0.07n" in text
+    assert ".csparam tmax = 0.2n" not in text
     assert ".param diff = 0.3" in text
     assert ".include cells/" not in text and ".include benches/" not in text
+
+
+def test_every_rung_is_written(tmp_path, monkeypatch):
+    print("checking that every rung of the ladder sets its controls once")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    for number, rung in enumerate(frame_runs.STEP_LADDER):
+        for deck in ("benches/frame.sp", "benches/wake.sp"):
+            text = open(frame_runs.write_deck(str(tmp_path / str(number)), deck, {}, rung)).read()
+            for name, value in rung.items():
+                assert f"{name} = {value}" in text
+
+
+def test_unknown_step_control_fails(tmp_path, monkeypatch):
+    print("checking that a control the deck lacks fails")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {}, {"tstop": "1n"})
+
+
+def test_run_report(capsys):
+    print("checking the report of a frame run")
+    run = frame_runs.FrameRun("attempt2", "window_step_max_ns = 0.1032\npower_mw = 1\n", 2, 12.345)
+    frame_runs.report_run(run, "plus_")
+    printed = capsys.readouterr().out
+    assert "plus_attempts = 2" in printed
+    assert "plus_cpu_minutes = 12.35" in printed
+    assert "plus_window_step_max_ns = 0.1032" in printed
+
+
+def test_run_report_needs_the_window_step():
+    print("checking that a run without its window step fails")
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.report_run(frame_runs.FrameRun("attempt1", "power_mw = 1\n", 1, 3.0))
 
 
 def test_figures_are_read():
@@ -58,7 +93,7 @@ def test_missing_environment_fails(monkeypatch):
     print("checking that a missing header fails")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(frame_runs.BenchError):
-        frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, "0.1n")
+        frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, frame_runs.STEP_LADDER[0])
 
 
 def decimator_levels(code, strobe=(0, 1, 0), supply=1.2):

@@ -1,6 +1,7 @@
 * Frame bench body
 
 .include benches/include/frame_sources.spice
+.include benches/include/step_windows.spice
 
 .csparam tend = {tend}
 .csparam tframe0 = {nstart*tclk}
@@ -10,19 +11,31 @@
 .csparam tdvalid = {(nstart + 239.5)*tclk}
 .csparam tclock = {tclk}
 .csparam vsupply = {vdd}
-* Largest step, which the frame bench sets from its ladder. With 2 ns, Newton attempts at the
-* clock edges failed often and one that ran away to NaN ended the run.
-.csparam tmax = 0.1n
+* Largest step, set by the frame bench's ladder
+.csparam tmax = 0.2n
 .options method=trap
+* KLU factors the frame matrix faster than Sparse 1.3
+.options klu
 
 .control
 * keep the analog truncation tolerance, which XSPICE would cut to 1
 set xtrtol=7
-save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n) v(dvalid)
+save v(clk) v(y) v(bitvalid) i(vdda) v(xslice.s1p) v(xslice.s1n) v(dvalid) v(stepwin)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13)
 * Set the largest step on purpose, because without it the print step would be the largest.
 tran 0.2n $&tend 0 $&tmax uic
+rusage all
+
+* largest accepted step inside the switching windows
+let n = length(time)
+let last = n - 1
+let prev = n - 2
+let inside = v(stepwin) ge 0.999
+let both = inside[1,$&last] * inside[0,$&prev]
+let accepted = time[1,$&last] - time[0,$&prev]
+let window_step_max_ns = 1e9 * vecmax(accepted * both)
+echo "window_step_max_ns = $&window_step_max_ns"
 
 * waveform for capture
 set wr_singlescale

@@ -44,6 +44,97 @@ whole run at tt:
    runs every frame through. A frame then takes about 25 CPU minutes on the schematic core and
    31 to 33 on the drawn core's extraction, the best figure that runs through.
 
-Reaching 12 minutes needs fewer time points a clock or cheaper device evaluations. The step limit
-that ends the runaway Newton attempts sets the time points, and the kit's PSP model sets the cost
-of each evaluation, so the row stays open with 31 CPU minutes a frame.
+Switching windows
+-----------------
+
+The second round of work aimed at short steps only where the switching needs them, with
+truncation error setting the step elsewhere. Every run below is a 27-clock run of the slice on
+the drawn core's merged extraction, made by hand from the frame deck in ``build/step`` with
+``rusage all``, several at a time on one 8-core machine. CPU times from runs made at different
+times are not comparable on that machine, so each candidate is compared with a 0.1 ns control
+run beside it.
+
+The windows must hold the supply ramp, the power-down release and every CLK edge until the last
+switching edge plus about 10 ns. At ss_cold the last switching edge after a CLK edge is the
+clock generator's delayed feedback, 14.7 ns after it, and at ss_hot 13.6 ns. A 25 ns window after
+each edge therefore covers 74 % of every 33.8 ns half clock, and even a perfect bound inside the
+windows could save at most about a quarter of the points.
+
+.. list-table:: 27-clock runs at tt, each against a 0.1 ns control run at the same time
+   :header-rows: 1
+
+   * - Step control
+     - Accepted points
+     - Rejected points
+     - Newton iterations
+     - CPU against the control
+   * - 0.1 ns limit, Sparse (control)
+     - 19051
+     - 458
+     - 54902
+     - 1
+   * - three capacitors charged by 1.7 GHz sine currents in the windows, 2 ns limit, Sparse
+     - 6568
+     - 2307
+     - 35785
+     - 0.75, and steps up to 2 ns inside the windows
+   * - the same with KLU
+     - 5215
+     - 1582
+     - 32152
+     - 0.66, and steps up to 2 ns inside the windows
+   * - 0.1 ns limit, KLU (second control)
+     - 19051
+     - 458
+     - 54902
+     - 1
+   * - six capacitors with a return resistor against drift, 1.7 GHz, KLU
+     - 17836
+     - 4012
+     - 64154
+     - 1.35 against the KLU control
+   * - the same at 0.85 GHz (about 0.2 ns held)
+     - 9495
+     - 1796
+     - 40340
+     - 0.80 against the KLU control
+
+KLU cut the factoring time of the 0.1 ns run from 135 to 44 s of the 803 s.
+
+A capacitor whose own truncation error holds the step does so on a test deck (steps of 0.098 ns,
+at most 0.104 ns, with six phases) but not in the slice. After every breakpoint ngspice takes a
+first-order step, and the sequencer's bridges and the CLK source put several breakpoints into
+every window. At first order a sine charge needs a step about 25 times shorter than at second
+order for the same truncation error, so each breakpoint inside a window brings a string of
+rejected points, which cost more Newton iterations than the windows save. Breakpoints themselves
+cannot hold a short step (the step is cut to a tenth after each one and then doubles), and a code
+model that sets temporary breakpoints cannot be built here, because the installed ngspice comes
+without its code-model compiler.
+
+Bench diodes from every one of the slice's 254 nets to 2.4 V and -1.2 V, which conduct only far
+outside the rails, were tried as a stand-in for the missing voltage limiting. A 27-clock run at tt
+with a 2 ns limit then stopped at 0.48 us instead of 1.32 us, and with 0.5 ns at 0.64 us, so the
+diodes were dropped.
+
+The frames therefore keep one step limit for the whole run, with KLU, and the ladder as the
+fallback. A uniform 0.2 ns limit with KLU takes about 0.6 of the CPU of the 0.1 ns control with
+Sparse (the iterations fall to about two thirds and KLU saves another tenth). Runaway attempts
+are more frequent at 0.2 ns: of four whole frames run at 0.2 ns, the ss_hot wake frame stopped at
+6.66 us. The ladder's later rungs, 0.16 and 0.125 ns, cost about 0.7 and 0.8 of the control, so
+a rerun stays well inside the bench's minutes.
+
+Attempts of this round
+----------------------
+
+1. Switching windows held by sine-charged capacitors, 2 ns limit outside. The windows did not
+   hold (steps up to 2 ns inside them), and the run cost 0.75 of the control.
+2. The same with six phases, a drift return and KLU. The windows held, but the rejected points
+   after each breakpoint made the run cost 1.35 of a 0.1 ns KLU control, and 0.80 when holding
+   0.2 ns.
+3. A uniform 0.2 ns limit with KLU, with the ladder at 0.16 and 0.125 ns. This is the frames'
+   control now, at about 0.6 of the old control's CPU. It is the best figure of this round and
+   misses the 12-minute budget, so the row stays open.
+
+A runaway Newton attempt still ends a run, and it is the cost of each rerun that keeps the step
+short. Voltage limiting in the kit's PSP model, or a restart from the accepted solution in
+ngspice's OSDI loader, would remove the cause.
