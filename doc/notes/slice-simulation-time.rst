@@ -117,11 +117,14 @@ with a 2 ns limit then stopped at 0.48 us instead of 1.32 us, and with 0.5 ns at
 diodes were dropped.
 
 The frames therefore keep one step limit for the whole run, with KLU, and the ladder as the
-fallback. A uniform 0.2 ns limit with KLU takes about 0.6 of the CPU of the 0.1 ns control with
-Sparse (the iterations fall to about two thirds and KLU saves another tenth). Runaway attempts
-are more frequent at 0.2 ns: of four whole frames run at 0.2 ns, the ss_hot wake frame stopped at
-6.66 us. The ladder's later rungs, 0.16 and 0.125 ns, cost about 0.7 and 0.8 of the control, so
-a rerun stays well inside the bench's minutes.
+fallback. Whole frames on the drawn core with a uniform 0.2 ns limit and KLU (``build/step``, run
+by hand from the frame deck of the old cells, beside the other runs of this round) took 360225
+Newton iterations at tt against about 522000 at 0.1 ns, 0.69 of them, and 53 CPU minutes on the
+loaded machine. They decoded -299.78 mV at -0.3 V and +0.18 mV at 0 V, against -299.43 and +0.52 mV
+at 0.1 ns in the sign-off of the same cells: an offset of -0.35 mV, more than the 0.1 mV that a
+change of step control may move a decoded value. Runaway attempts were more frequent too: the
+ss_hot wake frame stopped at 6.66 us. The frames therefore step at most 0.125 ns, with 0.1 and
+0.08 ns as the ladder's later rungs.
 
 Attempts of this round
 ----------------------
@@ -131,9 +134,10 @@ Attempts of this round
 2. The same with six phases, a drift return and KLU. The windows held, but the rejected points
    after each breakpoint made the run cost 1.35 of a 0.1 ns KLU control, and 0.80 when holding
    0.2 ns.
-3. A uniform 0.2 ns limit with KLU, with the ladder at 0.16 and 0.125 ns. This is the frames'
-   control now, at about 0.6 of the old control's CPU. It is the best figure of this round and
-   misses the 12-minute budget, so the row stays open.
+3. A uniform limit with KLU. At 0.2 ns the iterations fell to 0.69 of the 0.1 ns control, but
+   the decoded values moved by 0.35 mV, so the frames take 0.125 ns with KLU, at about 0.7 of the
+   old control's CPU as expected from the points. This is the best figure of this round and misses the 12-minute budget, so
+   the row stays open.
 
 A runaway Newton attempt still ends a run, and it is the cost of each rerun that keeps the step
 short. Voltage limiting in the kit's PSP model, or a restart from the accepted solution in
