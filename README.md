@@ -115,7 +115,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 
 | Item | Figure | Run |
 |---|---|---|
-| switch table, worst row at ss_cold | input sample 6.0 time constants of its whole path against 7 (open); every other switch 10 or more | `make switches`, `doc/switches.rst` |
+| switch table, worst row at ss_cold | input sample 7.3 time constants of its whole path against 7 (27.5 ns of phase over 3.79 ns), after its gates were moved to turn on with phi1 and the phase-2 feedback delay was shortened; every other switch 11 or more | `make switches` (`build/run/switches_table`), `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
 | planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
 | area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
