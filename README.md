@@ -174,8 +174,9 @@ tool. Only a run whose last line reads
 | `make sequencer-netlist`, `make decimator-netlist` | renew `benches/include/sequencer.spice` or `decimator.spice` from the RTL |
 
 CI (`.ci/run`) installs the Python packages, checks the committed logic netlists against the
-RTL, runs `make test`, draws and extracts the first integrator, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+RTL, runs `make test`, draws and extracts the first integrator, runs `signoff run` on every
+configuration in `signoff/` side by side, prints `signoff/pending`, and ends with the wall and CPU
+time of each step.
 
 ## Ports
 
