@@ -309,8 +309,8 @@ that scales D to 14 bits).
 Open items
 ----------
 
-These rows are still on the pending list of the sign-off:
+This row is still on the pending list of the sign-off:
 
-- A transistor frame takes about 31 CPU minutes at tt, against a budget of 12, so the whole
-  sign-off exceeds the 200 CPU minutes that a 2-core CI machine allows.
-- The input sample settles 6.0 time constants of its whole path at ss_cold, against 7.
+- A transistor frame steps at most 0.125 ns with KLU and costs about 0.7 of the CPU time of the
+  earlier 0.1 ns control, still above the budget of 12 CPU minutes at tt, so the whole sign-off
+  exceeds the 200 CPU minutes that a 2-core CI machine allows.
