@@ -27,8 +27,8 @@ rinn inn_in INN 1k
 .csparam vsupply = {vdd}
 .csparam vlogic = {vddd}
 * Same step control as the first rung of the frame benches
-* A run that still stops can go again on the next rung of their ladder (--at tmax=0.1n).
-.param tmax = 0.125n
+* A run that still stops can go again on the next rung of their ladder (--at tmax=0.08n).
+.param tmax = 0.1n
 .csparam tmax = {tmax}
 .options method=trap
 .options klu

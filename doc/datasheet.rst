@@ -311,6 +311,6 @@ Open items
 
 This row is still on the pending list of the sign-off:
 
-- A transistor frame steps at most 0.125 ns with KLU and costs about 0.7 of the CPU time of the
-  earlier 0.1 ns control, still above the budget of 12 CPU minutes at tt, so the whole sign-off
+- A transistor frame steps at most 0.1 ns and factors with KLU, which saves about a tenth of its
+  CPU time. It is still far above the budget of 12 CPU minutes at tt, so the whole sign-off
   exceeds the 200 CPU minutes that a 2-core CI machine allows.

@@ -20,9 +20,9 @@ DOUT_BITS = 14
 # shorter step limit lowers the rate of such attempts and moves the time points off the one that
 # stopped the run (doc/notes/frame-timestep-too-small.rst).
 STEP_LADDER = (
-    {"tmax": "0.125n"},
     {"tmax": "0.1n"},
     {"tmax": "0.08n"},
+    {"tmax": "0.125n"},
 )
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)

@@ -43,7 +43,7 @@ def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
     path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, {"tmax": "0.07n"})
     text = open(path).read()
     assert ".csparam tmax = 0.07n" in text
-    assert ".csparam tmax = 0.125n" not in text
+    assert ".csparam tmax = 0.1n" not in text
     assert ".param diff = 0.3" in text
     assert ".include cells/" not in text and ".include benches/" not in text
 

@@ -120,9 +120,9 @@ through on their first attempt and the other four on their second, at 0.08 ns: t
 (stopped at 4.76 us), both reset-level frames (stopped near their end) and the ss_hot wake frame
 (stopped at 3.55 us). Every frame row was met.
 
-The frames later moved to a 0.125 ns limit with KLU, with a ladder of 0.1 and 0.08 ns, to save
-CPU time (``doc/notes/slice-simulation-time.rst``). Of four whole frames run at 0.2 ns, the ss_hot
-wake frame stopped at 6.66 us.
+Larger limits were tried later to save CPU time (``doc/notes/slice-simulation-time.rst``). Of four
+whole frames run at 0.2 ns, the ss_hot wake frame stopped at 6.66 us, and a tt frame at 0.125 ns
+stopped at 7.74 us. The frames keep the 0.1 ns ladder and factor with KLU.
 
 Earlier search
 --------------

@@ -116,15 +116,55 @@ outside the rails, were tried as a stand-in for the missing voltage limiting. A 
 with a 2 ns limit then stopped at 0.48 us instead of 1.32 us, and with 0.5 ns at 0.64 us, so the
 diodes were dropped.
 
-The frames therefore keep one step limit for the whole run, with KLU, and the ladder as the
-fallback. Whole frames on the drawn core with a uniform 0.2 ns limit and KLU (``build/step``, run
-by hand from the frame deck of the old cells, beside the other runs of this round) took 360225
-Newton iterations at tt against about 522000 at 0.1 ns, 0.69 of them, and 53 CPU minutes on the
-loaded machine. They decoded -299.78 mV at -0.3 V and +0.18 mV at 0 V, against -299.43 and +0.52 mV
-at 0.1 ns in the sign-off of the same cells: an offset of -0.35 mV, more than the 0.1 mV that a
-change of step control may move a decoded value. Runaway attempts were more frequent too: the
-ss_hot wake frame stopped at 6.66 us. The frames therefore step at most 0.125 ns, with 0.1 and
-0.08 ns as the ladder's later rungs.
+The frames therefore keep one step limit for the whole run. Whole frames on the drawn core of the
+old cells, run by hand from the frame deck beside the other runs of this round (``build/step``),
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Frame
+     - Newton iterations
+     - Decoded
+     - Against 0.1 ns, Sparse (sign-off)
+   * - 0.2 ns, KLU
+     - -0.3 V, tt
+     - 360225
+     - -299.78 mV
+     - -299.43 mV, so -0.35 mV
+   * - 0.2 ns, KLU
+     - 0 V, tt
+     - 361465
+     - +0.18 mV
+     - +0.52 mV, so -0.34 mV
+   * - 0.2 ns, KLU
+     - -0.3 V, ss_cold
+     - 379580
+     - -309.35 mV
+     - -309.34 mV
+   * - 0.2 ns, KLU
+     - +0.3 V wake, ss_hot
+     - 133006 up to the stop
+     - stopped at 6.66 us
+     -
+   * - 0.125 ns, KLU
+     - -0.3 V, tt
+     - 206837 up to the stop
+     - stopped at 7.74 us
+     -
+
+A 0.1 ns frame takes about 522000 iterations (19046 points in 27 clocks at tt), so 0.2 ns cuts the
+iterations to 0.69 of them, but it moves the decoded values at tt by 0.35 mV, more than the 0.1 mV
+that a change of step control may move them, and it stops more often. A 27-clock pair at ss_cold
+on the present cells, run side by side (``build/step/r_R01sp`` and ``r_R0125klu``), took 463 s
+and 55273 iterations at 0.1 ns with Sparse, and 369 s and 47592 iterations at 0.125 ns with KLU,
+0.80 of the CPU. No 0.125 ns frame at tt ran through, so its accuracy there is not shown.
+
+The frames therefore keep the 0.1 ns ladder (0.1, 0.08 and 0.125 ns) and factor with KLU, which
+cut the factoring time of a 27-clock run at tt from 135 to 44 s. That is the only saving that
+meets the 0.1 mV rule. On the machine of this round a 0.1 ns frame costs about 60 CPU minutes at
+tt, so the sign-off's 15 frame-length runs alone take about 900 CPU minutes.
 
 Attempts of this round
 ----------------------
@@ -133,12 +173,13 @@ Attempts of this round
    hold (steps up to 2 ns inside them), and the run cost 0.75 of the control.
 2. The same with six phases, a drift return and KLU. The windows held, but the rejected points
    after each breakpoint made the run cost 1.35 of a 0.1 ns KLU control, and 0.80 when holding
-   0.2 ns.
-3. A uniform limit with KLU. At 0.2 ns the iterations fell to 0.69 of the 0.1 ns control, but
-   the decoded values moved by 0.35 mV, so the frames take 0.125 ns with KLU, at about 0.7 of the
-   old control's CPU as expected from the points. This is the best figure of this round and misses the 12-minute budget, so
-   the row stays open.
+   0.2 ns. Even a perfect bound would leave the windows over three quarters of every clock.
+3. A uniform limit with KLU. At 0.2 ns the iterations fell to 0.69 of the control, but the
+   decoded values at tt moved by 0.35 mV; at 0.125 ns the CPU fell to 0.80, with no frame at tt
+   that ran through. The frames keep 0.1 ns with KLU, about 0.9 of the old control's CPU, the
+   best figure that meets the 0.1 mV rule. It misses the 12-minute budget, so the row stays open.
 
-A runaway Newton attempt still ends a run, and it is the cost of each rerun that keeps the step
-short. Voltage limiting in the kit's PSP model, or a restart from the accepted solution in
+Reaching the budget needs fewer Newton iterations a clock than the switching of this circuit
+allows at a safe step, or cheaper device evaluations than the kit's PSP model gives. A runaway
+Newton attempt still ends a run, and it is the cost of each rerun that keeps the step short. Voltage limiting in the kit's PSP model, or a restart from the accepted solution in
 ngspice's OSDI loader, would remove the cause.
