@@ -243,9 +243,10 @@ then read the revised plan. The findings are numbered on from the tables above.
        the sign-off took about 650 CPU minutes.
      - serious
      - Short steps only where the switching needs them, truncation error elsewhere, KLU tried. The
-       switching windows could not be held by a bench element without costing more than they
-       saved (``doc/notes/slice-simulation-time.rst``), so the frames take a uniform larger step
-       limit with KLU and keep the ladder as the fallback.
+       switching windows cover three quarters of every clock at ss_cold and could not be held by a
+       bench element without costing more than they saved, and larger uniform limits moved the
+       decoded values or lacked a frame that ran through (``doc/notes/slice-simulation-time.rst``).
+       The frames keep the 0.1 ns ladder and factor with KLU. The budget is not met.
      - Every frame run prints its CPU minutes, attempts and largest accepted step inside the
        switching windows. The README's run table, the CI time, and the ``frame-cpu`` row of
        ``signoff/pending`` while the budget is missed.
