@@ -4,7 +4,8 @@ First-integrator charge audit
 .include benches/include/sequencer.spice
 
 * F, gap and S windows and a few P clocks
-.param nstart = 6
+* The frame's start, 1 us after power-down release, so the first transfers see the frame's bias.
+.param nstart = 16
 .param tpdrel = 100n
 .param tend = {(nstart + 96) * 67.5676n}
 .param tswap = {(nstart + 47) * 67.5676n}
@@ -23,11 +24,14 @@ rinn inn_in INN 1k
 .control
 set xtrtol=7
 save v(clk) v(y) v(bitvalid) v(fwin) v(swin) v(pwin) v(inp) v(inn) v(refp) v(refn) v(xslice.v1p) v(xslice.v1n)
-tran 0.2n $&tend 0 2n uic
++ v(xslice.s1p) v(xslice.s1n)
+* The frame's largest step, because a 2 ns limit ran away to a time-step failure at ss_cold.
+tran 0.2n $&tend 0 0.1n uic
 
 * waveform for the audit
 set wr_singlescale
 set wr_vecnames
 wrdata audit.txt v(clk) v(y) v(bitvalid) v(fwin) v(swin) v(pwin) v(inp) v(inn) v(refp) v(refn) v(xslice.v1p) v(xslice.v1n)
++ v(xslice.s1p) v(xslice.s1n)
 .endc
 .end

@@ -82,8 +82,11 @@ xmbpbm dbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 
 * output branches off in reset
 * Reset ties the outputs to VCMO, so any common-mode current left in the branches would
-* load the shared divider. Both cascodes are turned off instead.
-xsrc3 vcasp RSTB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+* load the shared divider. Both cascodes are turned off instead. The PMOS cascodes are cut at
+* their sources, because their gate node vcasp, pulled to VDDA, took about 0.4 us at ss_cold to
+* come back on its 5 uA and starved the first F transfers.
+xsrq1 qp RST VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ holds qp near 20 mV against a top's 110 uA
+xsrq2 qm RST VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xsrc4 gbp RST VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xsrc5 gbm RST VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 

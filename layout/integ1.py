@@ -56,7 +56,8 @@ xota1.xmbcam  nmos  o.gbm     o.vcb     o.fam     8     0.3   2   1
 xota1.xmbcbm  nmos  o.dbm     o.vcb     o.fbm     8     0.3   2   1
 xota1.xmbpam  pmos  o.gbm     o.dbm     VDDA      16    0.5   4   1
 xota1.xmbpbm  pmos  o.dbm     o.dbm     VDDA      16    0.5   4   1
-xota1.xsrc3   pmos  o.vcasp   R1B       VDDA      1     0.13  1   1
+xota1.xsrq1   nmos  o.qp      R1        VSSA      4     0.13  1   1
+xota1.xsrq2   nmos  o.qm      R1        VSSA      4     0.13  1   1
 xota1.xsrc4   nmos  o.gbp     R1        VSSA      1     0.13  1   1
 xota1.xsrc5   nmos  o.gbm     R1        VSSA      1     0.13  1   1
 xota1.xmf     nmos  o.foot    PDAB      VSSA      16    0.13  4   1
@@ -161,10 +162,9 @@ ROWS = [
               "xota1.xchf3", "xota1.xchi2", "xota1.xchi3"]),
     ("nmos", ["xota1.xmbcap", "xota1.xmbcbp", "xota1.xmcp:0", "xota1.xmcm:0", "xota1.xmcm:1",
               "xota1.xmcp:1", "xota1.xmbcbm", "xota1.xmbcam", "xota1.xsrc4", "xota1.xsrc5",
-              "xota1.xpd8", "xota1.xpd9"]),
+              "xota1.xpd8", "xota1.xpd9", "xota1.xsrq1", "xota1.xsrq2"]),
     ("pmos", ["xota1.xmbap", "xota1.xmbbp", "xota1.xmpcp:0", "xota1.xmpcm:0", "xota1.xmpcm:1",
-              "xota1.xmpcp:1", "xota1.xmbbm", "xota1.xmbam", "xota1.xmpcd", "xota1.xsrc3",
-              "xota1.xpd2"]),
+              "xota1.xmpcp:1", "xota1.xmbbm", "xota1.xmbam", "xota1.xmpcd", "xota1.xpd2"]),
     ("pmos", ["xota1.xcht1", "xota1.xcht4", "xota1.xcht2", "xota1.xcht3"]),
     ("pmos", ["xota1.xmtp:0", "xota1.xmtm:0", "xota1.xmtm:1", "xota1.xmtp:1", "xota1.xmbtp",
               "xota1.xmbtm", "xota1.xmbpap", "xota1.xmbpbp", "xota1.xmbpam", "xota1.xmbpbm"]),
