@@ -38,8 +38,9 @@ logic flow: rtl extraction
 
 # Charge audit of the first integrator, one frame's input windows
 DIFF ?= 0.3
+AUDIT_OUT ?= build/audit
 audit: rtl
-	signoff sim benches/charge_audit.toml charge_audit --corner $(CORNER) --at diff=$(DIFF) --at common=0 --out build/audit
+	signoff sim benches/charge_audit.toml charge_audit --corner $(CORNER) --at diff=$(DIFF) --at common=0 --out $(AUDIT_OUT)
 
 # Switch table at ss_cold and tt, written to doc/switches.rst
 switches:

@@ -30,9 +30,12 @@ the row says so and the part stands on the pending list (``signoff/pending``).
        first F transfers and loses 5 to 15 mV of decoded charge.
      - serious
      - The reset ties the outputs to VCMO and the summing nodes to VCMI and releases one clock
-       (settle) before the first sample. Integrators 2 and 3 are held the same way.
+       (settle) before the first sample. Integrators 2 and 3 are held the same way. OTA1's PMOS
+       cascodes are cut in reset at their sources, not at their gate, so their bias is ready for
+       the first sample at ss_cold (``doc/notes/integ1-first-transfers-ss-cold.rst``).
      - ``conversion`` row at ss_cold. The frame bench prints the summing-node common mode at the
-       first F transfer (``sum_cm_mv``).
+       first F transfer (``sum_cm_mv``). The charge audit prints the error of the first two
+       transfers of each window (``start_error_uv_f``, ``start_error_uv_s``).
    * - 3
      - A code of round(D 2^14 / 435120) clips at +-0.3 V, so an outward error at the test points is
        invisible, and VF - VS = 0.6 V (legal) saturates.

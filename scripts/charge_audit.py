@@ -15,6 +15,7 @@ COLUMNS = ("time", "v(clk)", "v(y)", "v(bitvalid)", "v(fwin)", "v(swin)", "v(pwi
            "v(xslice.s1p)", "v(xslice.s1n)")
 HOLD_DELAY = 20e-9
 BIT_LOOKBACK = 1e-9
+SUM_LOOKBACK = 1e-9
 START_TRANSFERS = 2
 
 
@@ -70,7 +71,7 @@ def transfers(wave, vddd, period):
         before = at("v(xslice.v1p)", hold) - at("v(xslice.v1n)", hold)
         after = (at("v(xslice.v1p)", following + HOLD_DELAY)
                  - at("v(xslice.v1n)", following + HOLD_DELAY))
-        residue = at("v(xslice.s1p)", following - BIT_LOOKBACK) - at("v(xslice.s1n)", following - BIT_LOOKBACK)
+        residue = at("v(xslice.s1p)", following - SUM_LOOKBACK) - at("v(xslice.s1n)", following - SUM_LOOKBACK)
         rows.append((window, u, reference, s, before, after - before, residue))
     if not rows:
         raise AuditError("no clock of the F, S or P windows was found")
@@ -153,7 +154,6 @@ def main(argv=None):
         print(f"step_dependence_pct = {abs(means[0] - means[1]) * 100:.4f}")
 
         # Split the error of each window into a constant part and a part in proportion to the step
-        # A constant error of e at V1 in every F and S transfer moves the decoded VF - VS by 2 e / ratio.
         for windows in ("F", "S", "P", "FS"):
             if not any(row[0] in windows for row in rows):
                 print(f"window {windows}: no transfers")
@@ -165,6 +165,7 @@ def main(argv=None):
             print(f"mean_error_uv_{label} = {mean * 1e6:.2f}")
             print(f"offset_uv_{label} = {offset * 1e6:.2f}")
             print(f"slope_pct_{label} = {slope * 100:.4f}")
+        # A constant error of e at V1 in every F and S transfer moves the decoded VF - VS by 2 e / ratio.
         _, _, offset, _ = fit_offset(rows, arguments.ratio, "FS")
         print(f"fs_offset_mv = {2 * offset / arguments.ratio * 1e3:.3f}")
 
@@ -182,7 +183,8 @@ def main(argv=None):
         print(f"window FS after {START_TRANSFERS} transfers: {count} transfers, mean error {mean * 1e6:+.1f} uV,"
               f" offset {offset * 1e6:+.1f} uV, slope {slope * 100:+.4f} %")
         print(f"offset_uv_fs_later = {offset * 1e6:.2f}")
-        # Each error at V1 counts e / ratio towards 40 VF - VS in the decoder.
+
+        # Convert both parts to the decoded VF - VS, which counts an error e at V1 as e / ratio / 40
         split = {"start": sum(start.values()), "later": mean * count}
         for name, total in split.items():
             print(f"{name}_offset_mv = {total / arguments.ratio / 40 * 1e3:.3f}")
