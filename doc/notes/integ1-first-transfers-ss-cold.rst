@@ -101,7 +101,9 @@ is +0.055 mV decoded, and the summing nodes were 1.5 mV apart at the end of the 
      - ``build/run/f0_ss_cold``
 
 The frame power at ss_cold moved from 0.516 to 0.520 mW in the same two runs. The redrawn core
-passed DRC and LVS at 48114 um2 (``build/run/integ1_pre``).
+signs off (``signoff run signoff/integ1.toml``, ``build/run/integ1_signoff``) with DRC and LVS
+clean at 48114 um2, 89.86 degrees of loop phase margin at its lowest, and the planted drain-via
+fault caught by LVS.
 
 Open
 ----
