@@ -257,8 +257,10 @@ then read the revised plan. The findings are numbered on from the tables above.
      - At ss_cold the extracted slice decoded -0.3 V and +0.3 V 9.34 and 9.23 mV off, against 0.37
        to 0.57 mV at the other corners.
      - serious
-     - The charge audit on the extraction at ss_cold finds the cause, which is removed
-       (``doc/notes/integ1-ss-cold-offset.rst``).
+     - The charge audit on the extraction at ss_cold found the first two F transfers after the
+       reset 79 and 39 mV short at V1, because the reset had pulled OTA1's PMOS cascode gate to
+       VDDA and it came back only after about 0.4 us. The reset now cuts the cascodes at their
+       sources (``doc/notes/integ1-first-transfers-ss-cold.rst``).
      - The project's rows ``conversion_goal`` and ``wake_goal`` (2 mV at every corner) and the
        charge audit run.
    * - 25
