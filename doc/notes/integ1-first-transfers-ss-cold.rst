@@ -99,6 +99,11 @@ is +0.055 mV decoded, and the summing nodes were 1.5 mV apart at the end of the 
      - -9.29 mV (``build/run/f0_ss_cold_base``)
      - +2.30 mV
      - ``build/run/f0_ss_cold``
+   * - -0.3 V
+     - ss_cold
+     - -309.34 mV (sign-off run)
+     - -298.00 mV (error +2.005 mV)
+     - ``build/run/fm03_ss_cold``
 
 The frame power at ss_cold moved from 0.516 to 0.520 mW in the same two runs. The redrawn core
 signs off (``signoff run signoff/integ1.toml``, ``build/run/integ1_signoff``) with DRC and LVS
@@ -108,11 +113,11 @@ fault caught by LVS.
 Open
 ----
 
-The 0 V frame at ss_cold still decodes +2.30 mV, above the 2 mV goal. The remaining error is no
+The 0 V frame at ss_cold still decodes +2.30 mV and the -0.3 V conversion is 2.005 mV off,
+both just above the 2 mV goal. The remaining error is no
 longer in the first transfers. In the first audit (+0.3 V, before the fix) the steady F and S
 transfers added up to about +0.8 mV decoded. The P window was not covered, although a constant
 error e at V1 in every P transfer moves the decoded value by about 1.2 e / (Cs/Ci), against
 2 e / (Cs/Ci) for the F and S transfers. The next step is the audit on the new
 extraction at 0 V and at ss_cold and tt, with the P window long enough to fit, which was not run.
-The -0.3 V conversion and the wake frame at ss_cold and the -0.3 V frame at tt were not run on
-the changed core.
+The wake frame at ss_cold and the -0.3 V frame at tt were not run on the changed core.
