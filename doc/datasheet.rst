@@ -299,9 +299,9 @@ Curves
 Area
 ----
 
-The drawn first integrator measures 155.5 um by 303.8 um (47218 um2). The rest of the slice is not
+The drawn first integrator measures 158.7 um by 303.2 um (48114 um2). The rest of the slice is not
 drawn. Its cap_cmim adds up to 12265 um2, 8800 um2 of it the bias decoupling, and twice that again
-for devices and wiring gives about 25000 um2, so the slice is estimated at about 72000 um2. The
+for devices and wiring gives about 25000 um2, so the slice is estimated at about 73000 um2. The
 logic's standard cells take 51522 um2 in the OpenROAD flow (``build/run/flow``), placed at 34 %
 utilisation. Most of it is the decimator's constant products (the input weight and the reciprocal
 that scales D to 14 bits).

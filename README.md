@@ -78,7 +78,7 @@ the frame's first reset clock instead of two clocks before it.
 | integ1/2/3 phase margin | at least 60 deg | 89.82, 93.73, 93.57 deg lowest | every corner | sign-off run | met |
 | integ1/2/3 CMFB phase margin | at least 45 deg | 119.07, 100.30, 100.51 deg lowest | every corner | sign-off run | met |
 | bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | sign-off run | met |
-| integ1 DRC, LVS | zero errors, match | zero errors, match; area 47218 um2 (155.5 um by 303.8 um) | | sign-off run, `signoff/integ1.toml` | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48114 um2 (158.7 um by 303.2 um) | | sign-off run, `signoff/integ1.toml` | met |
 | model_agreement | at most 0.5 % | 0.156 % (model 299.99 mV against transistors 300.46 mV at +0.3 V) | tt | sign-off run | met |
 | inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | sign-off run | stretch, met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the 126 flops of the XSPICE netlists | none | `build/run/logic` | met |
@@ -119,7 +119,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | switch table, worst row at ss_cold | input sample 7.3 time constants of its whole path against 7 (27.5 ns of phase over 3.79 ns), after its gates were moved to turn on with phi1 and the phase-2 feedback delay was shortened; every other switch 11 or more | `make switches` (`build/run/switches_table`), `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
 | planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
-| area | drawn first integrator 47218 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 72000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
+| area | drawn first integrator 48114 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
 
 ### Run table
 
