@@ -34,7 +34,7 @@ The audit deck now starts at the frame's time, 1 us after release, with the fram
 largest step. It prints the error of the first two transfers of each window apart from the fit
 of offset and slope over the rest, and the summing-node difference left at the end of each phi2.
 A copy of the deck that ran the first 18 clocks and saved the first integrator's inner nodes
-(``build/run/diag1``, ss_cold, +0.3 V, run by hand) gave these errors at V1.
+(``build/run/diag1``, ss_cold, +0.3 V, run outside the sign-off) gave these errors at V1.
 
 .. list-table::
    :header-rows: 1

@@ -144,5 +144,5 @@ frame benches meet at the fast corner, and went through on the frame ladder's 0.
 The -0.3 V frame at ss_cold moved by 0.88 mV. Its error is the ss_cold offset that the input
 sample does not set, and the 16 mV conversion row is still met. The same frame at tt stopped on
 its first attempt at 9.90 us with "timestep too small" after about 39 CPU minutes
-(``build/run/frame_m03_tt``). Its second attempt, at 0.08 ns, was stopped by hand after 22 CPU
+(``build/run/frame_m03_tt``). Its second attempt, at 0.08 ns, was stopped after 22 CPU
 minutes, so no tt frame figure exists yet for this change.

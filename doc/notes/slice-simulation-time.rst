@@ -49,7 +49,7 @@ Switching windows
 
 The second round of work aimed at short steps only where the switching needs them, with
 truncation error setting the step elsewhere. Every run below is a 27-clock run of the slice on
-the drawn core's merged extraction, made by hand from the frame deck in ``build/step`` with
+the drawn core's merged extraction, written from the frame deck into ``build/step`` with
 ``rusage all``, several at a time on one 8-core machine. CPU times from runs made at different
 times are not comparable on that machine, so each candidate is compared with a 0.1 ns control
 run beside it.
@@ -117,7 +117,7 @@ with a 2 ns limit then stopped at 0.48 us instead of 1.32 us, and with 0.5 ns at
 diodes were dropped.
 
 The frames therefore keep one step limit for the whole run. Whole frames on the drawn core of the
-old cells, run by hand from the frame deck beside the other runs of this round (``build/step``),
+old cells, written from the frame deck beside the other runs of this round (``build/step``),
 gave:
 
 .. list-table::
