@@ -128,6 +128,11 @@ gave:
      - Newton iterations
      - Decoded
      - Against 0.1 ns, Sparse (sign-off)
+   * - 0.1 ns, KLU
+     - -0.3 V, tt
+     - 529082
+     - -299.43 mV
+     - -299.43 mV
    * - 0.2 ns, KLU
      - -0.3 V, tt
      - 360225
@@ -162,8 +167,8 @@ and 55273 iterations at 0.1 ns with Sparse, and 369 s and 47592 iterations at 0.
 0.80 of the CPU. No 0.125 ns frame at tt ran through, so its accuracy there is not shown.
 
 The frames therefore keep the 0.1 ns ladder (0.1, 0.08 and 0.125 ns) and factor with KLU, which
-cut the factoring time of a 27-clock run at tt from 135 to 44 s. That is the only saving that
-meets the 0.1 mV rule. On the machine of this round a 0.1 ns frame costs about 60 CPU minutes at
+cut the factoring time of a 27-clock run at tt from 135 to 44 s and decodes the -0.3 V frame at tt
+exactly as Sparse did. That is the only saving that meets the 0.1 mV rule. On the machine of this round a 0.1 ns frame costs about 60 CPU minutes at
 tt, so the sign-off's 15 frame-length runs alone take about 900 CPU minutes.
 
 Attempts of this round
