@@ -124,6 +124,13 @@ Larger limits were tried later to save CPU time (``doc/notes/slice-simulation-ti
 whole frames run at 0.2 ns, the ss_hot wake frame stopped at 6.66 us, and a tt frame at 0.125 ns
 stopped at 7.74 us. The frames keep the 0.1 ns ladder and factor with KLU.
 
+In the CI run of commit 27433cf, with the reshaped input-gate drivers, the shorter phase-2
+feedback delay and the new reset switches of OTA1, the -0.3 V, 0 V and -0.3 V reset-level frames
+at tt stopped at 0.91, 2.40 and 5.04 us on the 0.1 ns rung, the -0.3 V frame again at 11.32 us on
+the 0.08 ns rung, and the wake frame at tt at 0.98 us, while the frames at ss_cold, ss_hot and
+ff_hot and the +0.3 V reset-level frame ran through. Which of the changes raised the rate at tt
+was not traced.
+
 Earlier search
 --------------
 

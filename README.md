@@ -46,20 +46,33 @@ logic. `doc/datasheet.rst` is the user guide.
 ## Results
 
 Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of
-commit b199521 with an empty HOME, with its reports in `build/signoff/slice/report.json` and
-`build/signoff/integ1/report.json`. It ended SIGNOFF PASS for both configurations, with every
-planted fault caught, in 6063 s. Its analog figures equal those of the earlier sign-off run of
-3e0cc84 to the last printed digit, so adding the decimator's gates to the frames moved no decoded
-value. Every slice row runs on the drawn core's merged extraction and the schematics of the other
-blocks. The model figures were also made by the single bench run named in the run table, with the
-same values. The sign-off run predates the PD synchroniser, so the logic and flow rows give the
-single bench runs made after it (`build/run/logic` and `build/run/flow`). The frame, wake, gain and
-model benches have not been run with it. On a 27-clock run at tt whose frame starts at the fourth
-CLK edge (`clocks20` of `benches/crossed.toml`), the slice still starts on time with the
-synchroniser, giving the same 20 F samples, 23 comparator clocks and 19 decisions (12 ones) as
-before (`build/run/clocks20_tt`, against `build/run/clocks20_tt_before`). Only the summing-node
-common mode at the first F transfer moved, from 286.76 to 291.18 mV, because CLKEN now rises with
-the frame's first reset clock instead of two clocks before it.
+commit b199521 with an empty HOME, which ended SIGNOFF PASS for both configurations, with every
+planted fault caught, in 6063 s. It is the last complete sign-off, and the table below gives its
+figures. It predates the PD synchroniser, the reshaped input-gate drivers and the reset change of
+OTA1's PMOS cascodes, so the logic and flow rows give the single bench runs made after the
+synchroniser (`build/run/logic` and `build/run/flow`).
+
+"CI run of 27433cf" is `bash .ci/run` on a fresh clone of commit 27433cf (shared/ beside it,
+empty HOME, CI=true), which holds every change of this round. Its drawn core ended SIGNOFF PASS in
+428 s of wall time and 912 CPU seconds (area 48114 um2, drain-via fault caught). Its slice
+configuration did not finish: a 0.1 ns frame took 62 to 63 CPU minutes on that machine, and frames
+at tt stopped on their step more often than before, so the tt frames went down the ladder and ran
+past their bench's 100 minutes. The frames that ran through gave these signed errors (decoded
+minus applied VF - VS) on the drawn core's extraction:
+
+| Frame | Corner | Signed error | Power | CPU, attempts | Before this round (sign-off run) |
+|---|---|---|---|---|---|
+| -0.3 V conversion | ss_cold | +2.16 mV | 0.520 mW | 63.0 min, 1 | -9.34 mV |
+| -0.3 V conversion | ss_hot | +1.28 mV | 0.844 mW | 61.9 min, 1 | 0.37 mV in magnitude |
+| -0.3 V conversion | ff_hot | +2.29 mV | 1.773 mW | 62.0 min, 1 | 0.52 mV in magnitude |
+| VF = VS = +0.3 V (reset level) | tt | +1.69 mV | 1.039 mW | 62.5 min, 1 | 0.55 mV in magnitude |
+
+The -0.3 V, 0 V and -0.3 V reset-level frames at tt stopped at 0.91, 2.40 and 5.04 us on the
+0.1 ns rung, and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The error at ss_cold is
+no longer the first transfers after the reset (`doc/notes/integ1-first-transfers-ss-cold.rst`),
+but every corner now decodes 1.3 to 2.3 mV high, so the reset change or the new input-gate timing
+has added a positive offset that no run of this round traced. The project's 2 mV goals are missed
+at ss_cold and ff_hot (`signoff/pending`).
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
@@ -135,6 +148,12 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | flow bench (`build/run/flow`): OpenROAD flow on 2 threads and timing at both corners | none | | 1208 s of wall time, 30.6 CPU minutes of user time in the flow's steps, with other simulations sharing the 8 cores |
 | whole CI (`bash .ci/run` of 3e0cc84, 8 cores) | all | | 5210 s of wall time, about 570 CPU minutes |
 | whole CI (`bash .ci/run` of b199521, 8 cores), the sign-off run | all | | 6063 s of wall time; about 650 CPU minutes, estimated as the run of 3e0cc84 plus the model and flow benches and the two new faults' runs (the whole CPU time was not measured) |
+| a -0.3 V frame on the drawn core, 0.1 ns with KLU, first attempt (CI run of 27433cf, on a slower machine) | ss_cold, ss_hot, ff_hot | 17.4 us | 63.0, 61.9 and 62.0 min, with about ten simulations sharing 8 cores |
+| the same frame on the old cells, 0.1 ns with KLU (`build/step/r_W_tt_m03`, the same machine) | tt | 17.4 us | 86 min with about ten simulations sharing 8 cores, decoded -299.43 mV as in the sign-off run |
+| 27-clock runs side by side on the present cells: 0.1 ns with Sparse against 0.125 ns with KLU (`build/step/r_R01sp`, `r_R0125klu`) | ss_cold | 1.8 us | 463 s against 369 s, 0.80 |
+| 27-clock `clocks20` runs at 0.125 ns with KLU (`build/run/c27_ss_cold`, `c27_ss_hot`) | ss_cold, ss_hot | 1.8 us | 308 and 306 s, largest accepted step inside the switching windows 0.125 ns at both |
+| drawn core's sign-off (CI run of 27433cf) | every corner | | 428 s of wall time, 912 s user and 8 s system CPU |
+| whole CI (CI run of 27433cf, 8 cores) | all | | did not finish: the slice's frames at tt went down the ladder past their bench's 100 minutes |
 
 The frame CPU times were read from the ngspice processes during the runs, with eight
 simulations sharing 8 cores. In the sign-off run 11 of the 14 frame-length runs went through on
