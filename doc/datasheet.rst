@@ -263,9 +263,39 @@ after the PD synchroniser was added, which the sign-off run predates.
      - OpenROAD flow
      - ``build/run/flow``
 
-The conversion error at ss_cold is the largest of the corners. It grew from 3.2 mV on the
-schematic core to 9.3 mV on the extraction and has not been traced. Noise meets its row at every
-corner but misses the 40 uVrms stretch row.
+The conversion error at ss_cold in that run came from the first two F transfers after the
+reset, because the reset pulled OTA1's PMOS cascode gate to VDDA and it recovered only after
+about 0.4 us (``doc/notes/integ1-first-transfers-ss-cold.rst``). The reset now cuts the cascodes
+at their sources. The later CI run of commit 27433cf, with that change, the PD synchroniser and
+the reshaped input-gate drivers, did not finish its slice configuration. Its frames that ran
+through decoded these signed errors on the drawn core's extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Corner
+     - Signed error
+     - Before the change
+   * - -0.3 V conversion
+     - ss_cold
+     - +2.16 mV
+     - -9.34 mV
+   * - -0.3 V conversion
+     - ss_hot
+     - +1.28 mV
+     - 0.37 mV in magnitude
+   * - -0.3 V conversion
+     - ff_hot
+     - +2.29 mV
+     - 0.52 mV in magnitude
+   * - VF = VS = +0.3 V
+     - tt
+     - +1.69 mV
+     - 0.55 mV in magnitude
+
+Every corner now decodes 1.3 to 2.3 mV high, which is within the specification's rows but not yet
+traced. Noise meets its row at every corner but misses the 40 uVrms stretch row.
 
 Curves
 ------
