@@ -128,8 +128,14 @@ In the CI run of commit 27433cf, with the reshaped input-gate drivers, the short
 feedback delay and the new reset switches of OTA1, the -0.3 V, 0 V and -0.3 V reset-level frames
 at tt stopped at 0.91, 2.40 and 5.04 us on the 0.1 ns rung, the -0.3 V frame again at 11.32 us on
 the 0.08 ns rung, and the wake frame at tt at 0.98 us, while the frames at ss_cold, ss_hot and
-ff_hot and the +0.3 V reset-level frame ran through. Which of the changes raised the rate at tt
-was not traced.
+ff_hot and the +0.3 V reset-level frame ran through. Both early stops at tt fall 1.4 ns after a
+falling CLK edge (0.9136 us in the -0.3 V frame, 0.9812 us in the wake frame), and they repeat to
+the step when the decks from that run are rerun to 1.3 and 1.4 us (``build/step/x_X0``,
+``x_Y0``). With the phase-2 feedback delay of the clock generator set back from 48 to 64 um of
+rppd, both decks ran past those points (``x_Xclk``, ``x_Yclk``), while removing OTA1's new reset
+switches left the stop at 0.9136 us (``x_Xrst``). Two decks are too few to call the shorter delay
+the cause, because any change moves the time points, but it is the first lead. The 48 um delay
+gives the input sample its margin (``doc/notes/integ1-input-settling.rst``), so it was kept.
 
 Earlier search
 --------------
