@@ -68,7 +68,9 @@ minus applied VF - VS) on the drawn core's extraction:
 | VF = VS = +0.3 V (reset level) | tt | +1.69 mV | 1.039 mW | 62.5 min, 1 | 0.55 mV in magnitude |
 
 The -0.3 V, 0 V and -0.3 V reset-level frames at tt stopped at 0.91, 2.40 and 5.04 us on the
-0.1 ns rung, and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The error at ss_cold is
+0.1 ns rung, and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The two early stops repeat to the step
+and vanish in two short reruns with the clock generator's earlier phase-2 feedback delay
+(`doc/notes/frame-timestep-too-small.rst`). The error at ss_cold is
 no longer the first transfers after the reset (`doc/notes/integ1-first-transfers-ss-cold.rst`),
 but every corner now decodes 1.3 to 2.3 mV high, so the reset change or the new input-gate timing
 has added a positive offset that no run of this round traced. The project's 2 mV goals are missed
