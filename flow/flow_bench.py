@@ -146,6 +146,17 @@ def sta_script(liberty, netlist, spef, sdc):
     ])
 
 
+def slack_value(check, text):
+    """Read one printed slack (ns), which must time a path."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"unreadable {check} slack {text!r}") from None
+    if not math.isfinite(value) or abs(value) >= UNTIMED_NS:
+        raise BenchError(f"the {check} slack {text} times no path")
+    return value
+
+
 def parse_slacks(text):
     """Return the setup and hold slack (ns) that the STA script printed."""
     slacks = {}
@@ -153,13 +164,7 @@ def parse_slacks(text):
         values = re.findall(rf"^flow_bench {check}_slack_ns (\S+)\s*$", text, re.MULTILINE)
         if len(values) != 1:
             raise BenchError(f"the timing report gives {len(values)} {check} slacks instead of one")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise BenchError(f"unreadable {check} slack {values[0]!r}") from None
-        if not math.isfinite(value) or abs(value) >= UNTIMED_NS:
-            raise BenchError(f"the {check} slack {values[0]} times no path")
-        slacks[check] = value
+        slacks[check] = slack_value(check, values[0])
     return slacks["setup"], slacks["hold"]
 
 
@@ -180,13 +185,7 @@ def parse_reset_slacks(text):
         values = SLACK_LINE.findall(blocks[0])
         if len(values) != 1:
             raise BenchError(f"the {check} report gives {len(values)} slacks instead of one")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise BenchError(f"unreadable {check} slack {values[0]!r}") from None
-        if not math.isfinite(value) or abs(value) >= UNTIMED_NS:
-            raise BenchError(f"the {check} slack {values[0]} times no path")
-        slacks[check] = value
+        slacks[check] = slack_value(check, values[0])
     return slacks["recovery"], slacks["removal"]
 
 
