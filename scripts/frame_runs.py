@@ -19,12 +19,9 @@ DOUT_BITS = 14
 # PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. A
 # shorter step limit lowers the rate of such attempts and moves the time points off the one that
 # stopped the run (doc/notes/frame-timestep-too-small.rst).
-STEP_LADDER = (
-    {"tmax": "0.1n"},
-    {"tmax": "0.08n"},
-    {"tmax": "0.125n"},
-)
+STEP_LADDER = ("0.1n", "0.08n", "0.125n")
 
+STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
 
@@ -60,25 +57,18 @@ def inline_benches(text):
     return "\n".join(lines)
 
 
-def rung_text(rung):
-    return ", ".join(f"{name} {value}" for name, value in rung.items())
-
-
-def write_deck(folder, deck_name, params, rung):
+def write_deck(folder, deck_name, params, largest_step):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     body = inline_benches("\n".join(project_text(deck_name).splitlines()[1:])).splitlines()
 
-    # Set the step control of this rung
-    for name, value in rung.items():
-        pattern = re.compile(rf"^\.(cs)?param\s+{name}\s*=", re.IGNORECASE)
-        lines = [index for index, line in enumerate(body) if pattern.match(line)]
-        if len(lines) != 1:
-            raise BenchError(f"{deck_name} sets {name} {len(lines)} times, not once")
-        keyword = body[lines[0]].split()[0]
-        body[lines[0]] = f"{keyword} {name} = {value}"
+    # Set the largest step
+    steps = [index for index, line in enumerate(body) if STEP_LINE.match(line)]
+    if len(steps) != 1:
+        raise BenchError(f"{deck_name} sets its largest step {len(steps)} times, not once")
+    body[steps[0]] = f".csparam tmax = {largest_step}"
 
-    lines = [f"Frame from {deck_name}, step control {rung_text(rung)}", f".include {header}", f".include {netlist}"]
+    lines = [f"Frame from {deck_name}, largest step {largest_step}s", f".include {header}", f".include {netlist}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "frame.sp")
@@ -123,10 +113,10 @@ def run_ngspice(deck, work):
 def run_frame(folder, deck_name, params, label):
     """Run the frame down the step ladder; return the run that went through, its log and attempts."""
     cpu = 0.0
-    for attempt, rung in enumerate(STEP_LADDER, 1):
+    for attempt, step in enumerate(STEP_LADDER, 1):
         work = os.path.join(folder, f"attempt{attempt}")
-        deck = write_deck(work, deck_name, params, rung)
-        print(f"{label}: attempt {attempt} with {rung_text(rung)} in {work}", flush=True)
+        deck = write_deck(work, deck_name, params, step)
+        print(f"{label}: attempt {attempt} with a largest step of {step}s in {work}", flush=True)
         code, seconds = run_ngspice(deck, work)
         cpu += seconds
         with open(os.path.join(work, "run.log")) as stream:
@@ -139,7 +129,7 @@ def run_frame(folder, deck_name, params, label):
             raise BenchError(f"{label}: ngspice exited with code {code}")
         print(f"{label}: attempt {attempt} stopped at {stop * 1e6:.4f} us, timestep too small, "
               f"after {seconds / 60:.1f} CPU minutes", flush=True)
-    raise BenchError(f"{label}: every rung of the step ladder stopped with timestep too small")
+    raise BenchError(f"{label}: every step limit of {', '.join(STEP_LADDER)} stopped with timestep too small")
 
 
 def report_run(run, prefix=""):

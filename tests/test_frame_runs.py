@@ -40,7 +40,7 @@ def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
     print("checking the written deck's step control and input")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, {"tmax": "0.07n"})
+    path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, "0.07n")
     text = open(path).read()
     assert ".csparam tmax = 0.07n" in text
     assert ".csparam tmax = 0.1n" not in text
@@ -49,22 +49,21 @@ def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
 
 
 def test_every_rung_is_written(tmp_path, monkeypatch):
-    print("checking that every rung of the ladder sets its controls once")
+    print("checking that every rung of the ladder sets its step")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    for number, rung in enumerate(frame_runs.STEP_LADDER):
+    for number, step in enumerate(frame_runs.STEP_LADDER):
         for deck in ("benches/frame.sp", "benches/wake.sp"):
-            text = open(frame_runs.write_deck(str(tmp_path / str(number)), deck, {}, rung)).read()
-            for name, value in rung.items():
-                assert f"{name} = {value}" in text
+            text = open(frame_runs.write_deck(str(tmp_path / str(number)), deck, {}, step)).read()
+            assert f".csparam tmax = {step}" in text
 
 
-def test_unknown_step_control_fails(tmp_path, monkeypatch):
-    print("checking that a control the deck lacks fails")
+def test_deck_without_step_line_fails(tmp_path, monkeypatch):
+    print("checking that a deck without its step line fails")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     with pytest.raises(frame_runs.BenchError):
-        frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {}, {"tstop": "1n"})
+        frame_runs.write_deck(str(tmp_path), "benches/bias_start.sp", {}, "0.1n")
 
 
 def test_run_report(capsys):
@@ -93,7 +92,7 @@ def test_missing_environment_fails(monkeypatch):
     print("checking that a missing header fails")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(frame_runs.BenchError):
-        frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, frame_runs.STEP_LADDER[0])
+        frame_runs.write_deck("/tmp/frame_runs_test", "benches/frame.sp", {}, "0.1n")
 
 
 def decimator_levels(code, strobe=(0, 1, 0), supply=1.2):
