@@ -121,3 +121,14 @@ error e at V1 in every P transfer moves the decoded value by about 1.2 e / (Cs/C
 2 e / (Cs/Ci) for the F and S transfers. The next step is the audit on the new
 extraction at 0 V and at ss_cold and tt, with the P window long enough to fit, which was not run.
 The wake frame at ss_cold and the -0.3 V frame at tt were not run on the changed core.
+
+Offset at every corner
+----------------------
+
+With this change, the reshaped input-gate drivers and the PD synchroniser together, the CI run of
+commit 27433cf decoded every frame that ran through about 1.3 to 2.3 mV high: the -0.3 V
+conversion +2.16 mV off at ss_cold, +1.28 mV at ss_hot and +2.29 mV at ff_hot, and VF = VS =
++0.3 V at tt +1.69 mV, against 0.37 to 0.57 mV in magnitude before. The cause is not found. The
+candidates are the reset cut at the cascode sources, whose release charges qp and qm from VSSA
+at the start of every frame, and the input gates that now turn on with phi1. No fix is made, and
+the project's 2 mV goals stand in ``signoff/pending``.
