@@ -66,9 +66,10 @@ minus applied VF - VS) on the drawn core's extraction:
 | -0.3 V conversion | ss_hot | +1.28 mV | 0.844 mW | 61.9 min, 1 | 0.37 mV in magnitude |
 | -0.3 V conversion | ff_hot | +2.29 mV | 1.773 mW | 62.0 min, 1 | 0.52 mV in magnitude |
 | VF = VS = +0.3 V (reset level) | tt | +1.69 mV | 1.039 mW | 62.5 min, 1 | 0.55 mV in magnitude |
+| 0 V (offset) | tt | +1.54 mV | | 80.4 min, 2 (the first stopped at 2.40 us) | 0.52 mV in magnitude |
 
 The -0.3 V, 0 V and -0.3 V reset-level frames at tt stopped at 0.91, 2.40 and 5.04 us on the
-0.1 ns rung, and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The two early stops repeat to the step
+0.1 ns rung (the 0 V frame then ran through on the 0.08 ns rung), and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The two early stops repeat to the step
 and vanish in two short reruns with the clock generator's earlier phase-2 feedback delay
 (`doc/notes/frame-timestep-too-small.rst`). The error at ss_cold is
 no longer the first transfers after the reset (`doc/notes/integ1-first-transfers-ss-cold.rst`),
