@@ -341,6 +341,8 @@ Open items
 
 This row is still on the pending list of the sign-off:
 
-- A transistor frame steps at most 0.1 ns and factors with KLU, which saves about a tenth of its
-  CPU time. It is still far above the budget of 12 CPU minutes at tt, so the whole sign-off
-  exceeds the 200 CPU minutes that a 2-core CI machine allows.
+- A transistor frame steps at most 0.2 ns and factors with KLU, about 35 CPU minutes on the
+  8-core machine of this round, against 62 at 0.1 ns. The 0.2 ns step moved the decoded values by
+  +0.16 mV at tt and -0.06 mV at ss_cold against 0.1 ns. A frame is still far above the budget of
+  12 CPU minutes at tt, so the whole sign-off exceeds the 200 CPU minutes that a 2-core CI machine
+  allows.

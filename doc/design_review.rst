@@ -210,8 +210,8 @@ are numbered on from the table above.
      - The frame decks set their largest step on purpose. The 2 ns first chosen let Newton
        attempts at the clock edges fail and run away to NaN, which the kit's PSP model, having no
        voltage limiting, and ngspice's OSDI loader, restarting from the failed iterate, cannot
-       recover from. The frames now step at most 0.1 ns and go down a ladder of step limits
-       when a run still stops.
+       recover from. The frames step at most 0.2 ns (0.1 ns before the third round of step
+       work, row 23) and go down a ladder of step limits when a run still stops.
      - The run table in the README and the CI time, ``tests/test_frame_runs.py`` for the ladder,
        and every frame row of the sign-off run.
    * - 22
@@ -249,10 +249,14 @@ then read the revised plan. The findings are numbered on from the tables above.
        switching windows cover three quarters of every clock at ss_cold and could not be held by a
        bench element without costing more than they saved, and larger uniform limits moved the
        decoded values or lacked a frame that ran through (``doc/notes/slice-simulation-time.rst``).
-       The frames keep the 0.1 ns ladder and factor with KLU. The budget is not met.
+       The frames first kept the 0.1 ns ladder and factor with KLU. A third round found that
+       limits above 0.2 ns, with a tighter truncation tolerance or Gear, cost as much or stopped,
+       and moved the frames to a 0.2 ns ladder (0.6 of the CPU, decoded values within 0.16 mV of
+       0.1 ns), shared frames between benches (13 frame-length runs instead of 15) and started
+       them all at once. The budget and the 0.1 mV rule at tt are still missed.
      - Every frame run prints its CPU minutes, attempts and largest accepted step inside the
-       switching windows. The README's run table, the CI time, and the ``frame-cpu`` row of
-       ``signoff/pending`` while the budget is missed.
+       switching windows. The README's run table, the CI time, and the ``frame-cpu`` and
+       ``frame-step`` rows of ``signoff/pending`` while the budget and the rule are missed.
    * - 24
      - At ss_cold the extracted slice decoded -0.3 V and +0.3 V 9.34 and 9.23 mV off, against 0.37
        to 0.57 mV at the other corners.

@@ -1,8 +1,12 @@
 """Frame runs with a ladder of step limits."""
 
 import collections
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -16,21 +20,29 @@ DOUT_BITS = 14
 
 # Largest steps, tried in this order
 # A Newton attempt that runs away to NaN ends an ngspice transient for good, because the kit's
-# PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. A
-# shorter step limit lowers the rate of such attempts and moves the time points off the one that
-# stopped the run (doc/notes/frame-timestep-too-small.rst).
-STEP_LADDER = ("0.1n", "0.08n", "0.125n")
+# PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. Another
+# step limit moves the time points off the one that stopped the run
+# (doc/notes/frame-timestep-too-small.rst). 0.2 ns takes about 0.6 of the CPU of 0.1 ns, and
+# moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it
+# (doc/notes/slice-simulation-time.rst).
+STEP_LADDER = ("0.2n", "0.16n", "0.25n")
 
 STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
+# Lines that do not set a frame: comments, and the header's input, which the deck sets again
+HEADER_COMMENT = re.compile(r"^\s*\*")
+HEADER_INPUT = re.compile(r"^\s*\.param\s+(diff|common)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+# Files of a finished frame that another bench reads
+SHARED_FILES = ("frame.sp", "run.log", "frame.txt")
 
 
 class BenchError(Exception):
     pass
 
 
-FrameRun = collections.namedtuple("FrameRun", "work text attempts cpu_minutes")
+# shared: the run was made for another bench of the same sign-off run
+FrameRun = collections.namedtuple("FrameRun", "work text attempts cpu_minutes shared", defaults=(False,))
 
 
 def environment(name):
@@ -110,7 +122,7 @@ def run_ngspice(deck, work):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_frame(folder, deck_name, params, label):
+def run_ladder(folder, deck_name, params, label):
     """Run the frame down the step ladder; return the run that went through, its log and attempts."""
     cpu = 0.0
     for attempt, step in enumerate(STEP_LADDER, 1):
@@ -132,13 +144,102 @@ def run_frame(folder, deck_name, params, label):
     raise BenchError(f"{label}: every step limit of {', '.join(STEP_LADDER)} stopped with timestep too small")
 
 
+def frame_key(deck_name, params):
+    """Digest of all that sets a frame: the corner's header, the netlist, the deck and the input."""
+    header = []
+    with open(environment("SIGNOFF_HEADER")) as stream:
+        for line in stream.read().splitlines():
+            given = HEADER_INPUT.match(line)
+            if given:
+                name = given.group(1).lower()
+                if name not in params or float(given.group(2)) != float(params[name]):
+                    raise BenchError(f"the header sets {name} = {given.group(2)}, the bench {params.get(name)}")
+            elif not HEADER_COMMENT.match(line):
+                header.append(line)
+    # The sign-off names the bench in a comment of each netlist it writes
+    with open(environment("SIGNOFF_NETLIST")) as stream:
+        netlist = [line for line in stream.read().splitlines() if not HEADER_COMMENT.match(line)]
+    body = inline_benches(project_text(deck_name))
+    inputs = sorted((name, float(value)) for name, value in params.items())
+    digest = hashlib.sha256()
+    for part in ("\n".join(header), "\n".join(netlist), body, repr(inputs), repr(STEP_LADDER)):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def share_folder():
+    """Folder where the frame runs of one sign-off run meet, or None outside a sign-off layout.
+
+    signoff runs each bench in spec/BENCH/CORNER..., and empties the whole tree at the start of a
+    run, so a frame is shared only between benches of the same run.
+    """
+    spec = os.path.dirname(os.path.dirname(os.path.abspath(environment("SIGNOFF_DIR"))))
+    if os.path.basename(spec) != "spec":
+        return None
+    return os.path.join(spec, "shared_frames")
+
+
+def run_frame(folder, deck_name, params, label):
+    """Run a frame once for all benches of a sign-off run that ask for the same one.
+
+    The first bench to ask runs the ladder while it holds the frame's lock; a bench that asks for
+    the same frame waits for the lock, then reads the finished run from copies of its files.
+    """
+    shared = share_folder()
+    if shared is None:
+        return run_ladder(folder, deck_name, params, label)
+    os.makedirs(shared, exist_ok=True)
+    key = frame_key(deck_name, params)
+    record_path = os.path.join(shared, key + ".json")
+    with open(os.path.join(shared, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(record_path):
+            return reuse_frame(record_path, folder, label)
+        try:
+            run = run_ladder(folder, deck_name, params, label)
+        except BenchError as error:
+            write_record(record_path, {"work": os.path.abspath(folder), "error": str(error)})
+            raise
+        write_record(record_path, {"work": os.path.abspath(run.work), "attempts": run.attempts,
+                                   "cpu_minutes": run.cpu_minutes})
+        return run
+
+
+def write_record(path, record):
+    with open(path + ".part", "w") as stream:
+        json.dump(record, stream)
+    os.replace(path + ".part", path)
+
+
+def reuse_frame(record_path, folder, label):
+    """The run of the same frame that another bench made, copied into this bench's folder."""
+    with open(record_path) as stream:
+        record = json.load(stream)
+    if "error" in record:
+        raise BenchError(f"{label}: the same frame failed for another bench in {record['work']}: {record['error']}")
+    work = os.path.join(folder, "shared")
+    os.makedirs(work, exist_ok=True)
+    for name in SHARED_FILES:
+        source = os.path.join(record["work"], name)
+        if not os.path.exists(source):
+            raise BenchError(f"{label}: the shared run has no {source}")
+        shutil.copyfile(source, os.path.join(work, name))
+    print(f"{label}: the same frame ran for another bench of this sign-off in {record['work']}; "
+          f"its files are copied to {work}", flush=True)
+    with open(os.path.join(work, "run.log")) as stream:
+        text = stream.read()
+    return FrameRun(work, text, record["attempts"], record["cpu_minutes"], True)
+
+
 def report_run(run, prefix=""):
-    """Print the attempts, CPU time and largest window step of a frame run."""
+    """Print the attempts, CPU time, sharing and largest window step of a frame run."""
     largest = figures(run.text).get("window_step_max_ns")
     if largest is None:
         raise BenchError(f"{run.work}: the deck printed no window_step_max_ns")
     print(f"{prefix}attempts = {run.attempts}")
     print(f"{prefix}cpu_minutes = {run.cpu_minutes:.2f}")
+    print(f"{prefix}shared = {int(run.shared)}")
     print(f"{prefix}window_step_max_ns = {largest:.4f}")
 
 

@@ -43,7 +43,7 @@ def test_deck_gets_the_step_and_the_input(tmp_path, monkeypatch):
     path = frame_runs.write_deck(str(tmp_path), "benches/frame.sp", {"diff": 0.3, "common": 0}, "0.07n")
     text = open(path).read()
     assert ".csparam tmax = 0.07n" in text
-    assert ".csparam tmax = 0.1n" not in text
+    assert ".csparam tmax = 0.2n" not in text
     assert ".param diff = 0.3" in text
     assert ".include cells/" not in text and ".include benches/" not in text
 
@@ -130,3 +130,99 @@ def test_decimator_missing_bit_fails():
     del printed["dout_level13"]
     with pytest.raises(frame_runs.BenchError):
         frame_runs.decimator_output(printed, 1.2)
+
+
+def sign_off_layout(tmp_path, monkeypatch, bench, header_lines, cells=".subckt slice a b\n.ends slice\n"):
+    """A sign-off run's folders for one bench, with its header and netlist."""
+    work = tmp_path / "spec" / bench / "tt"
+    work.mkdir(parents=True)
+    header = work / "header.spice"
+    header.write_text("\n".join(header_lines) + "\n")
+    netlist = work / "cells.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n" + cells)
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return work
+
+
+def test_frame_key_reads_what_sets_the_frame(tmp_path, monkeypatch):
+    print("checking that the frame key ignores comments and the repeated input, and nothing else")
+    corner = [".lib models.lib mos_tt", ".temp 27"]
+    sign_off_layout(tmp_path, monkeypatch, "frame", ["* tt common=0.0 diff=-0.3"] + corner +
+                    [".param common=0.0", ".param diff=-0.3"])
+    from_frame = frame_runs.frame_key("benches/frame.sp", {"diff": -0.3, "common": 0.0})
+    sign_off_layout(tmp_path, monkeypatch, "gain", ["* tt"] + corner)
+    assert frame_runs.frame_key("benches/frame.sp", {"diff": -0.3, "common": 0}) == from_frame
+    assert frame_runs.frame_key("benches/frame.sp", {"diff": 0.3, "common": 0}) != from_frame
+    assert frame_runs.frame_key("benches/wake.sp", {}) != from_frame
+    sign_off_layout(tmp_path, monkeypatch, "model", ["* tt"] + corner[:1] + [".temp 85"])
+    assert frame_runs.frame_key("benches/frame.sp", {"diff": -0.3, "common": 0}) != from_frame
+    sign_off_layout(tmp_path, monkeypatch, "wake", ["* tt"] + corner, ".subckt slice a c\n.ends slice\n")
+    assert frame_runs.frame_key("benches/frame.sp", {"diff": -0.3, "common": 0}) != from_frame
+
+
+def test_frame_key_refuses_a_header_that_sets_another_input(tmp_path, monkeypatch):
+    print("checking that a header input unlike the bench's fails")
+    sign_off_layout(tmp_path, monkeypatch, "frame", ["* tt", ".param diff=0.3"])
+    with pytest.raises(frame_runs.BenchError):
+        frame_runs.frame_key("benches/frame.sp", {"diff": -0.3, "common": 0})
+
+
+def fake_ladder(calls, fail=False):
+    """A ladder that writes a finished run's files instead of simulating."""
+    def ladder(folder, deck_name, params, label):
+        calls.append(folder)
+        if fail:
+            raise frame_runs.BenchError("every step limit stopped")
+        work = os.path.join(folder, "attempt1")
+        os.makedirs(work)
+        for name in frame_runs.SHARED_FILES:
+            with open(os.path.join(work, name), "w") as stream:
+                stream.write(f"{name} of {folder}\nwindow_step_max_ns = 0.1\n")
+        return frame_runs.FrameRun(work, "window_step_max_ns = 0.1\n", 1, 30.0)
+    return ladder
+
+
+def test_same_frame_runs_once_in_a_sign_off(tmp_path, monkeypatch, capsys):
+    print("checking that a second bench reads the first bench's frame")
+    calls = []
+    monkeypatch.setattr(frame_runs, "run_ladder", fake_ladder(calls))
+    corner = ["* tt", ".temp 27"]
+    first_work = sign_off_layout(tmp_path, monkeypatch, "frame", corner)
+    first = frame_runs.run_frame(str(first_work), "benches/frame.sp", {"diff": -0.3, "common": 0}, "first")
+    second_work = sign_off_layout(tmp_path, monkeypatch, "gain", corner)
+    second = frame_runs.run_frame(str(second_work / "minus"), "benches/frame.sp", {"diff": -0.3, "common": 0.0}, "second")
+    assert calls == [str(first_work)]
+    assert not first.shared and second.shared
+    assert second.work == str(second_work / "minus" / "shared")
+    assert open(os.path.join(second.work, "frame.txt")).read().startswith(f"frame.txt of {first_work}\n")
+    assert (second.attempts, second.cpu_minutes) == (1, 30.0)
+    frame_runs.report_run(second)
+    assert "shared = 1" in capsys.readouterr().out
+
+
+def test_other_frames_are_not_shared(tmp_path, monkeypatch):
+    print("checking that another input or a run outside a sign-off runs its own frame")
+    calls = []
+    monkeypatch.setattr(frame_runs, "run_ladder", fake_ladder(calls))
+    work = sign_off_layout(tmp_path, monkeypatch, "frame", ["* tt"])
+    frame_runs.run_frame(str(work / "minus"), "benches/frame.sp", {"diff": -0.3, "common": 0}, "minus")
+    frame_runs.run_frame(str(work / "plus"), "benches/frame.sp", {"diff": 0.3, "common": 0}, "plus")
+    assert len(calls) == 2
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(alone))
+    frame_runs.run_frame(str(alone), "benches/frame.sp", {"diff": -0.3, "common": 0}, "alone")
+    assert len(calls) == 3
+
+
+def test_failed_frame_fails_its_sharers(tmp_path, monkeypatch):
+    print("checking that a bench waiting on a failed frame fails too")
+    calls = []
+    monkeypatch.setattr(frame_runs, "run_ladder", fake_ladder(calls, fail=True))
+    work = sign_off_layout(tmp_path, monkeypatch, "frame", ["* tt"])
+    for name in ("first", "second"):
+        with pytest.raises(frame_runs.BenchError):
+            frame_runs.run_frame(str(work / name), "benches/frame.sp", {"diff": -0.3, "common": 0}, name)
+    assert len(calls) == 1

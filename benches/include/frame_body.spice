@@ -12,7 +12,7 @@
 .csparam tclock = {tclk}
 .csparam vsupply = {vdd}
 * Largest step, set by the frame bench's ladder
-.csparam tmax = 0.1n
+.csparam tmax = 0.2n
 .options method=trap
 * KLU factors the frame matrix faster than Sparse 1.3
 .options klu

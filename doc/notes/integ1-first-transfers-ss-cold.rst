@@ -130,5 +130,20 @@ commit 27433cf decoded every frame that ran through about 1.3 to 2.3 mV high: th
 conversion +2.16 mV off at ss_cold, +1.28 mV at ss_hot and +2.29 mV at ff_hot, and VF = VS =
 +0.3 V at tt +1.69 mV, against 0.37 to 0.57 mV in magnitude before. The cause is not found. The
 candidates are the reset cut at the cascode sources, whose release charges qp and qm from VSSA
-at the start of every frame, and the input gates that now turn on with phi1. No fix is made, and
-the project's 2 mV goals stand in ``signoff/pending``.
+at the start of every frame, and the input gates that now turn on with phi1.
+
+The charge audit at tt and 0 V on the drawn core's extraction (``make audit CORNER=tt DIFF=0``,
+``build/audit_tt0``) rules out the reset: the first two F transfers are off by +0.12 uV in all,
+0.03 mV decoded. The error is a steady one in every transfer. At V1 the F transfers are off by
++209 uV on average, the S transfers by +295 uV and the P transfers by +199 uV, and the S
+transfers split by the sign of the reference: -282 uV with s = +1 and +737 uV with s = -1. The F
+and S transfers alone make +1.51 mV decoded, which is the whole offset of the 0 V frame at tt
+(+1.54 mV on the 0.08 ns rung of the CI run of 27433cf). The same audit on a copy with the clock
+generator's phase-2 feedback delay set back from 48 to 64 um of rppd (``build/audit_tt0`` in a
+separate work tree, the cells otherwise the same) gave +123, +212 and +71 uV, or +1.01 mV decoded.
+So about a third of the offset comes with the shorter gap between the end of phi2 and the start
+of phi1, and the rest is in the same steady per-transfer error, which points at the end of the
+transfer, where the top-plate switch of phi2 opens as the phi1 switches and the input gates close.
+The audit did not split that error further, and no fix is made in this round: the longer delay
+gives back the input sample's margin (6.97 of 7 time constants at ss_cold), so the fix needs the
+two gaps apart, which was not tried. The project's 2 mV goals stand in ``signoff/pending``.

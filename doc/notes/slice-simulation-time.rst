@@ -188,3 +188,95 @@ Reaching the budget needs fewer Newton iterations a clock than the switching of 
 allows at a safe step, or cheaper device evaluations than the kit's PSP model gives. A runaway
 Newton attempt still ends a run, and it is the cost of each rerun that keeps the step short. Voltage limiting in the kit's PSP model, or a restart from the accepted solution in
 ngspice's OSDI loader, would remove the cause.
+
+Third round: a sign-off that fits CI
+------------------------------------
+
+With 15 frame-length runs at 62 CPU minutes, the slice's sign-off needed about 1000 CPU minutes on
+the 8-core machine of the CI run of 27433cf, which cannot finish in CI's 120 minutes. This round
+ran whole frames from the decks of that CI run (``build/exp``, each run's folder holding its deck
+and log), several at a time on the same machine, with only the step control changed.
+
+.. list-table:: Whole frames on the drawn core, KLU, against the 0.1 ns runs of the CI run of 27433cf
+   :header-rows: 1
+
+   * - Step control
+     - Frame
+     - Result
+     - CPU
+   * - 0.1 ns, truncation tolerance 7 (control)
+     - VF = VS = +0.3 V, tt
+     - +1.6906 mV
+     - 62.5 min (about ten runs sharing the cores)
+   * - 0.1 ns (control)
+     - -0.3 V, ss_cold
+     - -297.8406 mV
+     - 63.0 min
+   * - 1 ns, tolerance 1 (``B``)
+     - +0.3 V common, tt
+     - stopped at 2.98 us, "timestep too small"
+     - 10.9 min up to the stop, 88353 iterations for 2.98 us
+   * - 0.5 ns, tolerance 1, Gear (``F``)
+     - +0.3 V common, tt
+     - stopped at 8.55 us
+     - 41 min up to the stop
+   * - 0.5 ns, tolerance 1 (``E``)
+     - -0.3 V, tt
+     - stopped at 11.15 us
+     - 43 min up to the stop
+   * - 0.15 ns, tolerance 7 (``J``)
+     - +0.3 V common, tt
+     - +1.8009 mV, +0.11 mV against the control
+     - 40.5 min
+   * - 0.2 ns, tolerance 7 (``G``)
+     - +0.3 V common, tt
+     - +1.8505 mV, +0.16 mV against the control
+     - 34.7 min
+   * - 0.2 ns (``H``)
+     - -0.3 V, ss_cold
+     - -297.8958 mV, -0.055 mV against the control
+     - 36.2 min
+   * - 0.2 ns (``K``)
+     - -0.3 V, tt
+     - -297.5483 mV (the control stopped at 0.91 us in the CI run)
+     - 35.3 min
+   * - 0.2 ns (``L``)
+     - +0.3 V wake, ss_hot
+     - +300.4881 mV (the control did not finish in the CI run)
+     - 36.5 min
+
+The truncation tolerance of 1, which XSPICE would set by itself, let the step grow between edges
+but cut it so often at them that a frame cost as much as at 0.1 ns, and with 0.5 ns and more every
+such run stopped. A uniform 0.2 ns limit with the usual tolerance ran all four frames through at
+about 0.6 of the control's CPU (361176 against 525237 Newton iterations at tt), and moved the
+decoded values by +0.16 mV at tt and -0.06 mV at ss_cold. That misses the 0.1 mV rule at tt, and
+0.15 ns, which takes 0.7 of the control's CPU, misses it too (+0.11 mV). The sign-off's frames
+nevertheless step at 0.2 ns (ladder 0.2, 0.16 and 0.25 ns), because with 0.1 ns the sign-off
+cannot finish in CI's time on this machine at all; the miss stands in ``signoff/pending`` as
+``frame-step``.
+
+Two changes cut the sign-off's frame-length runs without touching a transient:
+
+- The gain bench's -0.3 V frame is the frame bench's -0.3 V frame at tt, and its +0.3 V frame is
+  the model bench's. A frame run now takes a lock named by a digest of its header, netlist, deck
+  and input in the sign-off run's folder (``frame_runs.run_frame``); a bench that asks for a frame
+  that another bench of the same run is making waits for it and reads copies of its files, and
+  prints ``shared = 1``. 15 frame-length runs become 13.
+- ``.ci/run`` lets the slice's sign-off start 24 runs at once. signoff hands out one core a run in
+  the order of the rows, so with 8 the frames went in two waves, and the project's 0 V frame at
+  ss_cold, the last row, started only after every short run.
+
+Attempts of the third round
+---------------------------
+
+1. A larger step limit with the truncation tolerance cut to 1, so that truncation error and not
+   the limit sets the step: 0.5 and 1 ns cost as much as 0.1 ns and stopped.
+2. The same at 0.5 ns with Gear integration: slower still, and stopped at 8.55 us.
+3. A uniform 0.2 ns limit with KLU: 0.6 of the CPU, every frame tried ran through, decoded values
+   within 0.16 mV of the control. It misses the plan's 12 minutes (about 35 CPU minutes a frame)
+   and the 0.1 mV rule at tt, and it is the control the sign-off now uses.
+
+In the ngspice source read for this note (NIiter in ``src/maths/ni/niiter.c`` of recent
+versions), any iteration limit below 100 is raised to 100, so ITL4 cannot shorten a diverging
+attempt, and its last iterate is where the next attempt starts. The installed binary was not
+checked against that source.

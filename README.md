@@ -110,20 +110,26 @@ charge they leave on Ci over the frame, and the rest through the plain weights
 ### Frame transients
 
 A frame bench (`scripts/frame_bench.py`, also used by the gain and model benches) writes the frame
-deck around the sign-off's netlist and runs it with a largest step of 0.1 ns, factoring with KLU.
+deck around the sign-off's netlist and runs it with a largest step of 0.2 ns, factoring with KLU.
 With the 2 ns first chosen, Newton attempts at the clock edges failed often, and now and then one
 ran away to NaN, which ended the transient with "timestep too small ... cause unrecorded". The
-kit's PSP 103.6 has no voltage limiting, ngspice allows 100 iterations a time point, and its OSDI
-loader restarts a rejected step from the failed iterate, so one runaway attempt poisons every
-later one (`doc/notes/frame-timestep-too-small.rst`). A short step makes such attempts rare but
-does not remove them, so a run that still stops goes again with the next step limit of a fixed
-ladder (0.1, 0.08 and 0.125 ns). Every frame run prints its attempts, its CPU minutes and the
-largest accepted step inside the switching windows (the supply ramp, 150 ns after the power-down
-release and 25 ns after every CLK edge). Short steps held only inside those windows were tried and
-cost more than they saved, because the windows cover three quarters of every clock at ss_cold and
-each breakpoint inside them brought a string of rejected points. A 0.2 ns limit moved the decoded
-values at tt by 0.35 mV, and a 0.125 ns limit saved a fifth of the CPU but has no whole frame at tt
-to show its accuracy (`doc/notes/slice-simulation-time.rst`). The charge audit shows
+kit's PSP 103.6 has no voltage limiting, and ngspice's OSDI loader restarts a rejected step from
+the failed iterate, so one runaway attempt poisons every later one
+(`doc/notes/frame-timestep-too-small.rst`). A short step makes such attempts rare but does not
+remove them, so a run that still stops goes again with the next step limit of a fixed ladder
+(0.2, 0.16 and 0.25 ns). Every frame run prints its attempts, its CPU minutes, whether another
+bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
+windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
+A frame at 0.2 ns costs about 0.6 of one at 0.1 ns, and moved the decoded values by +0.16 mV at tt
+and -0.06 mV at ss_cold against it, more than the 0.1 mV that a change of step control may move
+them at tt (`frame-step` in `signoff/pending`). The sign-off uses it anyway, because at 0.1 ns
+the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf
+and cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and
+larger limits with a tighter truncation tolerance or Gear integration, cost as much or stopped
+(`doc/notes/slice-simulation-time.rst`). The gain bench shares its -0.3 V frame with the frame
+bench and its +0.3 V frame with the model bench: the bench that asks first runs the frame, and the
+other reads copies of its files. The sign-off thus holds 13 frame-length runs, and `.ci/run` lets
+it start them all at once. The charge audit shows
 that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
 between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
 (`doc/notes/slice-gain-error.rst`).
