@@ -141,14 +141,16 @@ decoder (``python3 -m bitstream.decoder BITSFILE``) gives the same code and the 
 Results
 -------
 
-"Sign-off run" is the complete ``bash .ci/run`` on a fresh clone of commit b199521, which ended
-SIGNOFF PASS. Its slice rows ran on the drawn first integrator's merged extraction with every
-other block as its schematic. The model bench takes OTA1's and OTA2's DC gain and output limits
-from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V at tt) and the
-comparator's offset from its staircase bench (0.5 mV), runs a +0.3 V transistor frame on the
-extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are estimates from .noise, because
-ngspice has no periodic noise analysis. The logic and flow rows come from single bench runs made
-after the PD synchroniser was added, which the sign-off run predates.
+"CI run of 2b1560a" is the complete ``bash .ci/run`` on a fresh clone of commit 2b1560a, which
+ended SIGNOFF PASS for the slice and the drawn first integrator in 84.7 minutes on 8 cores. Its
+slice rows ran on the drawn first integrator's merged extraction with every other block as its
+schematic, and its frames stepped at most 0.2 ns, which moved decoded values by up to 0.16 mV
+against 0.1 ns (``doc/notes/slice-simulation-time.rst``). The model bench takes OTA1's and OTA2's
+DC gain and output limits from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB
+and 0.95 V at tt) and the comparator's offset from its staircase bench, runs a +0.3 V transistor
+frame on the extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise
+figures are estimates from .noise, because ngspice has no periodic noise analysis. Errors are
+signed: decoded minus applied VF - VS.
 
 .. list-table::
    :header-rows: 1
@@ -162,140 +164,115 @@ after the PD synchroniser was added, which the sign-off run predates.
      - Run
    * - Gain error
      - 1 %
-     - 0.0175 %
+     - 0.2225 %
      - tt
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Offset (0 V input)
      - 5 mV
-     - 0.52 mV
+     - +1.70 mV
      - tt
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Reset level (VF = VS = ±0.3 V)
      - 2 mV
-     - 0.47 mV, 0.55 mV
+     - +1.72 mV, +1.85 mV
      - tt
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Conversion error at -0.3 V
      - 16 mV
-     - 0.57, 9.34, 0.37, 0.52 mV
+     - +2.45, +2.10, +1.21, +2.07 mV
      - tt, ss_cold, ss_hot, ff_hot
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Conversion 2 us after PD release, +0.3 V
      - 16 mV
-     - 0.46, 9.23, 0.49, 0.43 mV
+     - +1.12, +2.13, +0.49, +0.42 mV
      - tt, ss_cold, ss_hot, ff_hot
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Analog power
      - 1.5 mW
-     - 1.035 mW
+     - 1.039 mW
      - tt
      - extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - Analog power-down current
      - 1 uA
-     - 0.489 uA
+     - 0.496 uA
      - ff_hot
      - schematic
-     - sign-off run
+     - CI run of 2b1560a
    * - OTA1 DC gain, 30 mismatch samples
      - 60 dB
-     - 68.33 dB lowest
+     - 68.31 dB lowest
      - ss_cold
      - schematic
-     - sign-off run
+     - CI run of 2b1560a
    * - OTA1 gain over 0.8 V peak to peak, 30 samples
      - 54 dB
-     - 66.51 dB lowest
+     - 66.50 dB lowest
      - ss_cold
      - schematic
-     - sign-off run
+     - CI run of 2b1560a
    * - Input-referred noise at 85 C
      - 60 uVrms (stretch 40)
-     - 46.2 to 48.7 uVrms
+     - 46.1 to 48.5 uVrms
      - every corner
      - schematic, estimate
-     - sign-off run
+     - CI run of 2b1560a
    * - Phase margin, integrators 1 to 3
      - 60 deg
-     - 89.82, 93.73, 93.57 deg lowest
+     - 89.96, 93.73, 93.57 deg lowest
      - every corner
      - extracted (integrator 1)
-     - sign-off run
+     - CI run of 2b1560a
    * - CMFB phase margin, integrators 1 to 3
      - 45 deg
-     - 119.07, 100.30, 100.51 deg lowest
+     - 119.27, 100.30, 100.51 deg lowest
      - every corner
      - extracted (integrator 1)
-     - sign-off run
+     - CI run of 2b1560a
    * - Bias start-up after PD release
      - 2 us
      - 0.106 us slowest
      - ss_hot
      - schematic
-     - sign-off run
+     - CI run of 2b1560a
    * - Model against transistors, +0.3 V
      - 0.5 %
-     - 0.156 % (299.99 against 300.46 mV)
+     - 0.374 % (299.99 against 301.12 mV)
      - tt
      - model and extracted
-     - sign-off run
+     - CI run of 2b1560a
    * - INL over ±0.3 V (stretch)
      - 100 ppm
      - 28.19 ppm of the 1.2 V span
      - tt
      - model
-     - sign-off run
+     - CI run of 2b1560a
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0 of 125740 checks over 98 frames, 0
      - none
      - RTL in Icarus
-     - ``build/run/logic``
+     - CI run of 2b1560a
    * - Routing violations, setup and hold slack
      - 0, 0 ns
-     - 0 violations; setup 18.96 ns and hold 0.25 ns (slow), setup 19.70 ns and hold 0.10 ns (fast)
+     - 0 violations; setup 18.96 ns and hold 0.25 ns (slow), setup 19.70 ns and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), 33.59 and 0.33 ns (fast)
      - slow and fast Liberty, 5 % derate
      - OpenROAD flow
-     - ``build/run/flow``
+     - CI run of 2b1560a
 
-The conversion error at ss_cold in that run came from the first two F transfers after the
-reset, because the reset pulled OTA1's PMOS cascode gate to VDDA and it recovered only after
-about 0.4 us (``doc/notes/integ1-first-transfers-ss-cold.rst``). The reset now cuts the cascodes
-at their sources. The later CI run of commit 27433cf, with that change, the PD synchroniser and
-the reshaped input-gate drivers, did not finish its slice configuration. Its frames that ran
-through decoded these signed errors on the drawn core's extraction:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Frame
-     - Corner
-     - Signed error
-     - Before the change
-   * - -0.3 V conversion
-     - ss_cold
-     - +2.16 mV
-     - -9.34 mV
-   * - -0.3 V conversion
-     - ss_hot
-     - +1.28 mV
-     - 0.37 mV in magnitude
-   * - -0.3 V conversion
-     - ff_hot
-     - +2.29 mV
-     - 0.52 mV in magnitude
-   * - VF = VS = +0.3 V
-     - tt
-     - +1.69 mV
-     - 0.55 mV in magnitude
-
-Every corner now decodes 1.3 to 2.3 mV high, which is within the specification's rows but not yet
-traced. Noise meets its row at every corner but misses the 40 uVrms stretch row.
+Every corner decodes 1.2 to 2.5 mV high. The charge audit at tt and 0 V puts this offset in a
+steady error of every transfer, about a third of it from the shortened phase-2 feedback delay of
+the clock generator (``doc/notes/integ1-first-transfers-ss-cold.rst``). It is within the
+specification's rows, but it leaves the reset-level row 0.15 mV of margin and misses the
+project's 2 mV goals at tt, ss_cold and ff_hot. In the earlier sign-off run of commit b199521 the
+conversion at ss_cold was 9.34 mV off, from the first two F transfers after the reset; the reset
+now cuts OTA1's PMOS cascodes at their sources. Noise meets its row at every corner but misses
+the 40 uVrms stretch row.
 
 Curves
 ------

@@ -137,6 +137,15 @@ switches left the stop at 0.9136 us (``x_Xrst``). Two decks are too few to call 
 the cause, because any change moves the time points, but it is the first lead. The 48 um delay
 gives the input sample its margin (``doc/notes/integ1-input-settling.rst``), so it was kept.
 
+The frames now step at most 0.2 ns (ladder 0.2, 0.16 and 0.25 ns), which the sign-off needs to
+fit CI's time (``doc/notes/slice-simulation-time.rst``). Whole frames from the decks of the CI run
+of 27433cf at 0.2 ns (``build/exp``) ran through at tt (-0.3 V and +0.3 V common), ss_cold and
+ss_hot (wake), and stopped at 0.78 us at ff_hot (-0.3 V). With the phase-2 feedback delay back at
+64 um, both frames tried stopped (5.03 and 0.85 us), so the lead above did not hold at 0.2 ns. In
+the CI run of 2b1560a, 11 of the 13 frame-length runs went through on the 0.2 ns rung; the ff_hot
+conversion (again at 0.78 us) and the ff_hot wake frame (at 1.72 us) went through on the 0.16 ns
+rung.
+
 Earlier search
 --------------
 

@@ -224,6 +224,10 @@ and log), several at a time on the same machine, with only the step control chan
      - -0.3 V, tt
      - stopped at 11.15 us
      - 43 min up to the stop
+   * - 0.08 ns, tolerance 7 (``I``)
+     - +0.3 V common, tt
+     - +1.9277 mV, +0.24 mV against the control
+     - 55.5 min
    * - 0.15 ns, tolerance 7 (``J``)
      - +0.3 V common, tt
      - +1.8009 mV, +0.11 mV against the control
@@ -244,13 +248,26 @@ and log), several at a time on the same machine, with only the step control chan
      - +0.3 V wake, ss_hot
      - +300.4881 mV (the control did not finish in the CI run)
      - 36.5 min
+   * - 0.2 ns (``N1``)
+     - -0.3 V, ff_hot
+     - stopped at 0.78 us
+     - 1.1 min up to the stop
+   * - 0.2 ns, phase-2 feedback delay back at 64 um (``M2``, ``M3``)
+     - -0.3 V and +0.3 V common, tt
+     - stopped at 5.03 and 0.85 us
+     -
 
 The truncation tolerance of 1, which XSPICE would set by itself, let the step grow between edges
 but cut it so often at them that a frame cost as much as at 0.1 ns, and with 0.5 ns and more every
 such run stopped. A uniform 0.2 ns limit with the usual tolerance ran all four frames through at
 about 0.6 of the control's CPU (361176 against 525237 Newton iterations at tt), and moved the
 decoded values by +0.16 mV at tt and -0.06 mV at ss_cold. That misses the 0.1 mV rule at tt, and
-0.15 ns, which takes 0.7 of the control's CPU, misses it too (+0.11 mV). The sign-off's frames
+0.15 ns, which takes 0.7 of the control's CPU, misses it too (+0.11 mV). The control itself is no
+closer: at 0.08 ns the same frame decoded +1.93 mV, 0.24 mV from the 0.1 ns run, so at tt the
+decoded value scatters by about a quarter of a millivolt with the step limit (0.08 ns +1.93,
+0.1 ns +1.69, 0.15 ns +1.80, 0.2 ns +1.85 mV), and the 0.2 ns value lies inside that scatter.
+The 0.2 ns runs stop as well: one of the first six on the present cells (``N1``, at 0.78 us),
+and both frames of a copy with the longer feedback delay, so the ladder stays. The sign-off's frames
 nevertheless step at 0.2 ns (ladder 0.2, 0.16 and 0.25 ns), because with 0.1 ns the sign-off
 cannot finish in CI's time on this machine at all; the miss stands in ``signoff/pending`` as
 ``frame-step``.

@@ -45,60 +45,62 @@ logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
-Each figure names the run that made it. "Sign-off run" is `bash .ci/run` on a fresh clone of
-commit b199521 with an empty HOME, which ended SIGNOFF PASS for both configurations, with every
-planted fault caught, in 6063 s. It is the last complete sign-off, and the table below gives its
-figures. It predates the PD synchroniser, the reshaped input-gate drivers and the reset change of
-OTA1's PMOS cascodes, so the logic and flow rows give the single bench runs made after the
-synchroniser (`build/run/logic` and `build/run/flow`).
+Each figure names the run that made it. "CI run of 2b1560a" is `bash .ci/run` on a fresh clone of
+commit 2b1560a (shared/ beside it without write bits, an empty HOME, CI=true) on an 8-core
+2.0 GHz machine. Both configurations ended SIGNOFF PASS, with every planted fault caught, and the
+whole run took 5081 s (84.7 minutes) and 606 CPU minutes. It is the last complete sign-off, and
+the tables below give its figures. Its frames step at most 0.2 ns (`frame-step` in
+`signoff/pending`). "CI run of 27433cf" is the same on the commit before the frames' step and
+sharing changed; its slice configuration did not finish.
 
-"CI run of 27433cf" is `bash .ci/run` on a fresh clone of commit 27433cf (shared/ beside it,
-empty HOME, CI=true), which holds every change of this round. Its drawn core ended SIGNOFF PASS in
-428 s of wall time and 912 CPU seconds (area 48114 um2, drain-via fault caught). Its slice
-configuration did not finish: a 0.1 ns frame took 62 to 63 CPU minutes on that machine, and frames
-at tt stopped on their step more often than before, so the tt frames went down the ladder and ran
-past their bench's 100 minutes. The frames that ran through gave these signed errors (decoded
-minus applied VF - VS) on the drawn core's extraction:
+The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
+extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
+steady error of every transfer, about a third of it from the shortened phase-2 feedback delay of
+the clock generator (`doc/notes/integ1-first-transfers-ss-cold.rst`). The project's 2 mV goals
+are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 
-| Frame | Corner | Signed error | Power | CPU, attempts | Before this round (sign-off run) |
+| Frame | Corner | Signed error | Power | CPU, attempts | CI run of 27433cf (0.1 ns) |
 |---|---|---|---|---|---|
-| -0.3 V conversion | ss_cold | +2.16 mV | 0.520 mW | 63.0 min, 1 | -9.34 mV |
-| -0.3 V conversion | ss_hot | +1.28 mV | 0.844 mW | 61.9 min, 1 | 0.37 mV in magnitude |
-| -0.3 V conversion | ff_hot | +2.29 mV | 1.773 mW | 62.0 min, 1 | 0.52 mV in magnitude |
-| VF = VS = +0.3 V (reset level) | tt | +1.69 mV | 1.039 mW | 62.5 min, 1 | 0.55 mV in magnitude |
-| 0 V (offset) | tt | +1.54 mV | | 80.4 min, 2 (the first stopped at 2.40 us) | 0.52 mV in magnitude |
-
-The -0.3 V, 0 V and -0.3 V reset-level frames at tt stopped at 0.91, 2.40 and 5.04 us on the
-0.1 ns rung (the 0 V frame then ran through on the 0.08 ns rung), and the -0.3 V frame again at 11.32 us on the 0.08 ns rung. The two early stops repeat to the step
-and vanish in two short reruns with the clock generator's earlier phase-2 feedback delay
-(`doc/notes/frame-timestep-too-small.rst`). The error at ss_cold is
-no longer the first transfers after the reset (`doc/notes/integ1-first-transfers-ss-cold.rst`),
-but every corner now decodes 1.3 to 2.3 mV high, so the reset change or the new input-gate timing
-has added a positive offset that no run of this round traced. The project's 2 mV goals are missed
-at ss_cold and ff_hot (`signoff/pending`).
+| -0.3 V conversion | tt | +2.45 mV | 1.039 mW | 35.2 min, 1 (its gain twin shared it) | stopped |
+| -0.3 V conversion | ss_cold | +2.10 mV | 0.520 mW | 36.7 min, 1 | +2.16 mV |
+| -0.3 V conversion | ss_hot | +1.21 mV | 0.844 mW | 35.0 min, 1 | +1.28 mV |
+| -0.3 V conversion | ff_hot | +2.07 mV | 1.773 mW | 42.2 min, 2 (the first stopped at 0.78 us) | +2.29 mV |
+| +0.3 V wake, 2 us after release | tt | +1.12 mV | | 37.2 min, 1 | did not finish |
+| +0.3 V wake | ss_cold | +2.13 mV | | 38.8 min, 1 | did not finish |
+| +0.3 V wake | ss_hot | +0.49 mV | | 37.6 min, 1 | did not finish |
+| +0.3 V wake | ff_hot | +0.42 mV | | 45.7 min, 2 (the first stopped at 1.72 us) | did not finish |
+| 0 V (offset) | tt | +1.70 mV | | 35.2 min, 1 | +1.54 mV (0.08 ns) |
+| 0 V (project's goal) | ss_cold | +2.35 mV | | 37.2 min, 1 | not run |
+| VF = VS = -0.3 V (reset level) | tt | +1.72 mV | | 35.9 min, 1 | stopped |
+| VF = VS = +0.3 V (reset level) | tt | +1.85 mV | | 35.5 min, 1 | +1.69 mV |
+| +0.3 V (gain and model benches) | tt | +1.12 mV | | 35.0 min, 1 (the model bench shared it) | |
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
-| gain_error | at most 1 % | 0.0175 % (-299.43 and +300.46 mV decoded) | tt | sign-off run | met |
-| offset | at most 5 mV | 0.52 mV | tt | sign-off run | met |
-| reset_level | at most 2 mV | 0.47 and 0.55 mV at a common level of -0.3 and +0.3 V | tt | sign-off run | met |
-| conversion | at most 16 mV | 0.57 (tt), 9.34 (ss_cold), 0.37 (ss_hot), 0.52 mV (ff_hot) | every corner | sign-off run | met |
-| wake_up | at most 16 mV | 0.46 (tt), 9.23 (ss_cold), 0.49 (ss_hot), 0.43 mV (ff_hot) | every corner | sign-off run | met |
-| power | at most 1.5 mW | 1.035 mW | tt | sign-off run | met |
-| power_down_current | at most 1 uA | 0.489 uA | ff_hot | sign-off run | met |
-| ota1_gain | at least 60 dB | 68.33 dB, lowest of 30 mismatch samples (highest 72.96) | ss_cold | sign-off run | met |
-| ota1_gain_swing | at least 54 dB | 66.51 dB, lowest of 30 mismatch samples | ss_cold | sign-off run | met |
-| noise | at most 60 uVrms | 46.2 to 48.7 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | sign-off run | met |
-| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | sign-off run | stretch, missed |
-| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.79 deg lowest (tt), 95.20 highest | every corner | sign-off run, `signoff/integ1.toml` | met |
-| integ1/2/3 phase margin | at least 60 deg | 89.82, 93.73, 93.57 deg lowest | every corner | sign-off run | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 119.07, 100.30, 100.51 deg lowest | every corner | sign-off run | met |
-| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | sign-off run | met |
-| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48114 um2 (158.7 um by 303.2 um) | | sign-off run, `signoff/integ1.toml` | met |
-| model_agreement | at most 0.5 % | 0.156 % (model 299.99 mV against transistors 300.46 mV at +0.3 V) | tt | sign-off run | met |
-| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | sign-off run | stretch, met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the 126 flops of the XSPICE netlists | none | `build/run/logic` | met |
-| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | `build/run/flow` | met |
+| gain_error | at most 1 % | 0.2225 % (-297.55 and +301.12 mV decoded) | tt | CI run of 2b1560a | met |
+| offset | at most 5 mV | 1.70 mV | tt | CI run of 2b1560a | met |
+| reset_level | at most 2 mV | 1.72 and 1.85 mV at a common level of -0.3 and +0.3 V | tt | CI run of 2b1560a | met, with 0.15 mV to spare |
+| conversion | at most 16 mV | 2.45 (tt), 2.10 (ss_cold), 1.21 (ss_hot), 2.07 mV (ff_hot) | every corner | CI run of 2b1560a | met |
+| wake_up | at most 16 mV | 1.12 (tt), 2.13 (ss_cold), 0.49 (ss_hot), 0.42 mV (ff_hot) | every corner | CI run of 2b1560a | met |
+| power | at most 1.5 mW | 1.039 mW | tt | CI run of 2b1560a | met |
+| power_down_current | at most 1 uA | 0.496 uA | ff_hot | CI run of 2b1560a | met |
+| ota1_gain | at least 60 dB | 68.31 dB, lowest of 30 mismatch samples (highest 72.95) | ss_cold | CI run of 2b1560a | met |
+| ota1_gain_swing | at least 54 dB | 66.50 dB, lowest of 30 mismatch samples | ss_cold | CI run of 2b1560a | met |
+| noise | at most 60 uVrms | 46.1 to 48.5 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | CI run of 2b1560a | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of 2b1560a | stretch, missed |
+| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.86 deg lowest (tt), 95.35 highest | every corner | CI run of 2b1560a, `signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 89.96, 93.73, 93.57 deg lowest | every corner | CI run of 2b1560a | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 119.27, 100.30, 100.51 deg lowest | every corner | CI run of 2b1560a | met |
+| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | CI run of 2b1560a | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48114 um2 (158.7 um by 303.2 um) | | CI run of 2b1560a, `signoff/integ1.toml` | met |
+| model_agreement | at most 0.5 % | 0.374 % (model 299.99 mV against transistors 301.12 mV at +0.3 V) | tt | CI run of 2b1560a | met |
+| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | CI run of 2b1560a | stretch, met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the flops of the XSPICE netlists | none | CI run of 2b1560a | met |
+| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | CI run of 2b1560a | met |
+
+The offset also takes up most of the margin of the reset_level row and part of the model
+agreement (the model has no offset and decodes +0.3 V as 299.99 mV), and the gain error grew from
+0.0175 % in the earlier sign-off run of b199521 to 0.2225 %, which this round did not trace.
 
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
@@ -122,7 +124,9 @@ bench of the same sign-off made it (`shared`), and the largest accepted step ins
 windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
 A frame at 0.2 ns costs about 0.6 of one at 0.1 ns, and moved the decoded values by +0.16 mV at tt
 and -0.06 mV at ss_cold against it, more than the 0.1 mV that a change of step control may move
-them at tt (`frame-step` in `signoff/pending`). The sign-off uses it anyway, because at 0.1 ns
+them at tt (`frame-step` in `signoff/pending`). At 0.08 ns the same tt frame decoded 0.24 mV away
+from 0.1 ns, so at tt the decoded value scatters by about a quarter of a millivolt with the step
+limit, and the 0.2 ns value lies inside that scatter (`build/exp`). The sign-off uses it anyway, because at 0.1 ns
 the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf
 and cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and
 larger limits with a tighter truncation tolerance or Gear integration, cost as much or stopped
@@ -140,40 +144,43 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 |---|---|---|
 | switch table, worst row at ss_cold | input sample 7.3 time constants of its whole path against 7 (27.5 ns of phase over 3.79 ns), after its gates were moved to turn on with phi1 and the phase-2 feedback delay was shortened; every other switch 11 or more | `make switches` (`build/run/switches_table`), `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
-| planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
-| area | drawn first integrator 48114 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | sign-off run; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
+| planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run of b199521 and the CI run of 2b1560a; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
+| area | drawn first integrator 48114 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | CI run of 2b1560a; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
 
 ### Run table
 
 | Run | Corner | Simulated time | CPU |
 |---|---|---|---|
-| a -0.3 V frame on the drawn core, 0.1 ns largest step, first attempt (sign-off run) | tt | 17.4 us | about 31 min |
+| a -0.3 V frame on the drawn core, 0.1 ns largest step, first attempt (sign-off run of b199521, a faster machine) | tt | 17.4 us | about 31 min |
 | the same frame on the schematic core, 0.1 ns (`build/run/f01m`) | tt | 17.4 us | about 25 min |
 | the same frame on the schematic core with the first slice's control, `tran 0.2n` (run by hand from the deck of `build/run/f01m`) | tt | 17.4 us | 17.3 min, -299.90 mV against -299.85 mV at 0.1 ns |
-| a frame on the 0.08 ns rung of the ladder (sign-off run, the reset-level frames) | tt | 17.4 us | about 40 min |
+| a frame on the 0.08 ns rung of the ladder (sign-off run of b199521, the reset-level frames) | tt | 17.4 us | about 40 min |
 | a +0.3 V frame with the decimator in XSPICE gates, first attempt (`build/run/dec_frame_tt`, `signoff sim ... frame --corner tt`) | tt | 17.4 us | 32.5 min, decoded 300.46 mV, DOUT 4102 from both the decimator and the decoder |
 | model bench (`build/run/model_tt`, `signoff sim ... model --corner tt`): its frame, the three block benches and the model | tt | 17.4 us and the block ramps | about 35 min, of it about 32 in the frame's first attempt |
 | logic bench (`build/run/logic`): the clear check, 98 frames in Icarus and the reset test | none | | about 2.2 s |
 | flow bench (`build/run/flow`): OpenROAD flow on 2 threads and timing at both corners | none | | 1208 s of wall time, 30.6 CPU minutes of user time in the flow's steps, with other simulations sharing the 8 cores |
 | whole CI (`bash .ci/run` of 3e0cc84, 8 cores) | all | | 5210 s of wall time, about 570 CPU minutes |
-| whole CI (`bash .ci/run` of b199521, 8 cores), the sign-off run | all | | 6063 s of wall time; about 650 CPU minutes, estimated as the run of 3e0cc84 plus the model and flow benches and the two new faults' runs (the whole CPU time was not measured) |
+| whole CI (`bash .ci/run` of b199521, 8 cores, a faster machine), the sign-off run of b199521 | all | | 6063 s of wall time; about 650 CPU minutes, estimated as the run of 3e0cc84 plus the model and flow benches and the two new faults' runs (the whole CPU time was not measured) |
 | a -0.3 V frame on the drawn core, 0.1 ns with KLU, first attempt (CI run of 27433cf, on a slower machine) | ss_cold, ss_hot, ff_hot | 17.4 us | 63.0, 61.9 and 62.0 min, with about ten simulations sharing 8 cores |
-| the same frame on the old cells, 0.1 ns with KLU (`build/step/r_W_tt_m03`, the same machine) | tt | 17.4 us | 86 min with about ten simulations sharing 8 cores, decoded -299.43 mV as in the sign-off run |
+| the same frame on the old cells, 0.1 ns with KLU (`build/step/r_W_tt_m03`, the same machine) | tt | 17.4 us | 86 min with about ten simulations sharing 8 cores, decoded -299.43 mV as in the sign-off run of b199521 |
 | 27-clock runs side by side on the present cells: 0.1 ns with Sparse against 0.125 ns with KLU (`build/step/r_R01sp`, `r_R0125klu`) | ss_cold | 1.8 us | 463 s against 369 s, 0.80 |
 | 27-clock `clocks20` runs at 0.125 ns with KLU (`build/run/c27_ss_cold`, `c27_ss_hot`) | ss_cold, ss_hot | 1.8 us | 308 and 306 s, largest accepted step inside the switching windows 0.125 ns at both |
 | drawn core's sign-off (CI run of 27433cf) | every corner | | 428 s of wall time, 912 s user and 8 s system CPU |
 | whole CI (CI run of 27433cf, 8 cores) | all | | did not finish: the slice's frames at tt went down the ladder past their bench's 100 minutes |
+| whole frames at 0.08, 0.15 and 0.2 ns against the 0.1 ns frames of the CI run of 27433cf (`build/exp`, the same machine, six to eight runs at a time) | tt, ss_cold | 17.4 us | 0.2 ns: 34.7 min at tt and 36.2 min at ss_cold, 361176 Newton iterations against 525237 at 0.1 ns; 0.15 ns: 40.5 min; 0.08 ns: 55.5 min |
+| a frame at 0.2 ns with KLU, first attempt (CI run of 2b1560a, 13 frame-length runs and the short benches sharing 8 cores) | tt, ss_cold | 17.4 us | 35.2 min at tt (-0.3 V) and 36.7 min at ss_cold, 0.56 and 0.58 of the 0.1 ns frames of the CI run of 27433cf on this machine (62.5 and 63.0 min); the control did not run in the same run |
+| slice sign-off (CI run of 2b1560a) | every corner | | 5014 s of wall time, 591 user and 2 system CPU minutes, with 13 frame-length runs (two of them on their second attempt) |
+| drawn core's sign-off (CI run of 2b1560a) | every corner | | 678 s of wall time, 729 s user and 4 s system CPU, beside the slice's |
+| whole CI (CI run of 2b1560a, 8 cores) | all | | 5081 s of wall time (84.7 minutes); 604 user and 2.4 system CPU minutes in the steps it waited for, of them 52 s in `make test` |
 
-The frame CPU times were read from the ngspice processes during the runs, with eight
-simulations sharing 8 cores. In the sign-off run 11 of the 14 frame-length runs went through on
-their first attempt. The 0 V frame stopped at 7.06 us, the +0.3 V reset-level frame at 15.85 us
-and the ss_hot wake frame at 3.55 us, and each went through on its second attempt. The reset-level
-frame took 79.5 minutes of wall time with both attempts, against the 80 minutes that the
-configuration then gave a frame bench, so the frame, wake, gain and model benches now get 100
-minutes. That change came after the sign-off run and changes no figure. The drawn core's configuration took 120 s for its four loop
-runs, 11 s for DRC and 4 s each for LVS and extraction. A frame costs more than twice the plan's
-12 CPU minutes, and the sign-off exceeds the 200 CPU minutes that a 2-core CI machine allows
-(pending row `frame-cpu`).
+The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
+of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
+conversion stopped at 0.78 us and the ff_hot wake frame at 1.72 us, and each went through on its
+second attempt (0.16 ns). The gain bench read its -0.3 V frame from the frame bench and the model
+bench its +0.3 V frame from the gain bench. With 24 runs allowed at once, every frame-length run
+started within the first minutes of the sign-off, and the last one ended about 80 minutes into it. A frame costs about three times the plan's 12 CPU minutes, and the sign-off about three
+times its 200 CPU minutes (pending row `frame-cpu`), so the sign-off fits CI's 120 minutes only on
+8 cores, with about 35 minutes to spare.
 
 ## Running it
 
