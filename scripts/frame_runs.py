@@ -30,8 +30,9 @@ STEP_LADDER = ("0.2n", "0.16n", "0.25n")
 STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
-# Lines that do not set a frame: comments, and the header's input, which the deck sets again
-HEADER_COMMENT = re.compile(r"^\s*\*")
+# Lines that do not set a frame: comments in the header and netlist, and the header's input,
+# which the deck sets again
+COMMENT_LINE = re.compile(r"^\s*\*")
 HEADER_INPUT = re.compile(r"^\s*\.param\s+(diff|common)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # Files of a finished frame that another bench reads
 SHARED_FILES = ("frame.sp", "run.log", "frame.txt")
@@ -154,11 +155,11 @@ def frame_key(deck_name, params):
                 name = given.group(1).lower()
                 if name not in params or float(given.group(2)) != float(params[name]):
                     raise BenchError(f"the header sets {name} = {given.group(2)}, the bench {params.get(name)}")
-            elif not HEADER_COMMENT.match(line):
+            elif not COMMENT_LINE.match(line):
                 header.append(line)
     # The sign-off names the bench in a comment of each netlist it writes
     with open(environment("SIGNOFF_NETLIST")) as stream:
-        netlist = [line for line in stream.read().splitlines() if not HEADER_COMMENT.match(line)]
+        netlist = [line for line in stream.read().splitlines() if not COMMENT_LINE.match(line)]
     body = inline_benches(project_text(deck_name))
     inputs = sorted((name, float(value)) for name, value in params.items())
     digest = hashlib.sha256()
