@@ -38,6 +38,10 @@ xinteg1 VDDA VSSA INP INN REFP REFN VCMO VCMI IB1 S1P S1N S1P S1N CTL1 CTL1 V1P 
 * summing-node current for the transimpedance
 izsum 0 S1P dc 0 ac 0
 
+* the corner's Cs, read in the AC pass from a lone MIM capacitor of the size of integ1's xcsp
+vcs cs_top 0 dc 0 ac 0
+xcs cs_top 0 cap_cmim w=31.62u l=31.62u
+
 * next-stage load of V1
 xload1p V1P VSSA cap_cmim w=12.91u l=12.91u
 xload1n V1N VSSA cap_cmim w=12.91u l=12.91u
@@ -140,10 +144,12 @@ write noise.raw
 * transimpedance from a summing-node current to V1
 alter vrefp acmag = 0
 alter izsum acmag = 1
+alter vcs acmag = 1
 ac dec 20 1 10G
 let zmag = abs(v(v1p) - v(v1n))
+let cs = abs(i(vcs) / (2 * pi * frequency))
 set wr_singlescale
 set wr_vecnames
-wrdata transimpedance.txt zmag
+wrdata transimpedance.txt zmag cs
 .endc
 .end

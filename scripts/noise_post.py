@@ -14,6 +14,8 @@ from bitstream.decoder import p_weight  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 TCLK = 1 / 14.8e6
+# Nominal Cs and Ci; the bench reads each corner's Cs from a lone MIM capacitor of Cs's size, and Ci
+# scales with it, since both are MIM capacitors
 CS = 1.5e-12
 CI = 4.5e-12
 # Summing-node parasitic: OTA1 input gates, chopper and switch junctions, wiring
@@ -194,7 +196,7 @@ def weighting(frequency, weights):
     return np.abs(matrix @ weights.astype(np.complex64)).astype(float) ** 2
 
 
-def current_weighting(frequency, weights):
+def current_weighting(frequency, weights, cs=CS):
     """Squared transform of the frame's charge weighting.
 
     Charge that reaches the summing node before transfer k stays on Ci and counts as an input
@@ -208,7 +210,7 @@ def current_weighting(frequency, weights):
     with np.errstate(divide="ignore", invalid="ignore"):
         result = np.abs(intervals / (1j * omega)) ** 2
     result = np.where(omega == 0.0, float(np.dot(lengths, weights)) ** 2, result)
-    return result / CS ** 2
+    return result / cs ** 2
 
 
 def integrate_shaped(frequency, density, weight_function, weights):
@@ -224,9 +226,10 @@ def integrate_shaped(frequency, density, weight_function, weights):
     return float(np.trapezoid(shaped, grid)), float(tail)
 
 
-def estimate(frequency, groups, transimpedance, temperature):
-    """Return the variance of each term of the decoded value, in V^2."""
-    referral = CI * (CS + CP) / (CS * (CS + CI + CP))
+def estimate(frequency, groups, transimpedance, temperature, cs=CS):
+    """Return the variance of each term of the decoded value, in V^2, for a sampling capacitor cs."""
+    ci = CI * cs / CS
+    referral = ci * (cs + CP) / (cs * (cs + ci + CP))
     times, weights = transfer_weights()
     signs = chopper_signs(times)
     result = {}
@@ -243,20 +246,29 @@ def estimate(frequency, groups, transimpedance, temperature):
     if np.any(transimpedance <= 0.0):
         raise NoiseError("the summing-node transimpedance is zero or negative")
     density = (groups["current"] / transimpedance) ** 2
-    result["current"] = sum(integrate_shaped(frequency, density, current_weighting, weights))
+    result["current"] = sum(integrate_shaped(frequency, density,
+                                             lambda grid, w: current_weighting(grid, w, cs), weights))
 
     # Sampling noise of every phi1, differential
-    result["sampling"] = 2 * BOLTZMANN * temperature / CS * float(np.sum(weights ** 2))
+    result["sampling"] = 2 * BOLTZMANN * temperature / cs * float(np.sum(weights ** 2))
     return result
 
 
 def read_transimpedance(path, frequency):
+    """Return the summing-node transimpedance and the corner's Cs from the AC pass."""
     header, data = read_table(path, "frequency")
-    if len(header) != 2:
-        raise NoiseError(f"{path}: expected two columns, frequency and the transimpedance")
+    if len(header) != 3:
+        raise NoiseError(f"{path}: expected three columns, frequency, the transimpedance and Cs")
     if not np.allclose(data[:, 0], frequency, rtol=1e-6):
         raise NoiseError(f"{path}: its frequencies differ from the noise spectrum's")
-    return data[:, 1]
+    # The lone capacitor's 55 mohm of series resistance is negligible below 100 MHz
+    low = (data[:, 0] >= 1e3) & (data[:, 0] <= 1e8)
+    if not np.any(low):
+        raise NoiseError(f"{path} holds no point from 1 kHz to 100 MHz for Cs")
+    cs = float(np.median(data[low, 2]))
+    if not 0.5 * CS < cs < 2 * CS:
+        raise NoiseError(f"{path}: Cs reads {cs * 1e12:.3f} pF, far from the nominal {CS * 1e12:.2f} pF")
+    return data[:, 1], cs
 
 
 def main():
@@ -272,10 +284,11 @@ def main():
     names, data = read_raw(os.path.join(directory, "noise.raw"))
     frequency, groups = group_spectra(names, data)
     print(f"read {len(frequency)} points from {frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz")
-    transimpedance = read_transimpedance(os.path.join(directory, "transimpedance.txt"), frequency)
+    transimpedance, cs = read_transimpedance(os.path.join(directory, "transimpedance.txt"), frequency)
+    print(f"sampling_cap_pf = {cs * 1e12:.4f}")
 
     # Weight each group
-    terms = estimate(frequency, groups, transimpedance, temperature)
+    terms = estimate(frequency, groups, transimpedance, temperature, cs)
     for name, variance in terms.items():
         print(f"{name}_uv = {math.sqrt(variance) * 1e6:.3f}")
     print(f"noise_uv = {math.sqrt(sum(terms.values())) * 1e6:.3f}")

@@ -100,6 +100,35 @@ def test_sampling_noise_scales_with_temperature():
     assert math.sqrt(hot) * 1e6 == pytest.approx(math.sqrt(2 * 1.380649e-23 * 358.15 / 1.5e-12 * 109 / 1600) * 1e6, rel=0.02)
 
 
+def test_sampling_noise_takes_the_corner_cs():
+    print("checking the sampling term and the referral with a corner's Cs 10 % above nominal")
+    nominal = noise_post.estimate(FREQUENCY, groups(plain=10e-9), np.ones_like(FREQUENCY), 300.0)
+    larger = noise_post.estimate(FREQUENCY, groups(plain=10e-9), np.ones_like(FREQUENCY), 300.0,
+                                 cs=1.1 * noise_post.CS)
+    assert larger["sampling"] / nominal["sampling"] == pytest.approx(1 / 1.1)
+    # Ci scales with Cs, so only the fixed parasitic moves the referral of a voltage source
+    cs, ci, cp = 1.1 * noise_post.CS, 1.1 * noise_post.CI, noise_post.CP
+    referral = ci * (cs + cp) / (cs * (cs + ci + cp))
+    assert larger["other"] / nominal["other"] == pytest.approx((referral / REFERRAL) ** 2, rel=1e-6)
+
+
+def test_transimpedance_table_gives_cs(tmp_path):
+    print("checking the Cs column of the transimpedance table and a table without it")
+    frequency = np.logspace(0, 10, 201)
+    path = tmp_path / "transimpedance.txt"
+    rows = "\n".join(f"{f:.9e} 1e6 1.65e-12" for f in frequency)
+    path.write_text("frequency zmag cs\n" + rows + "\n")
+    zmag, cs = noise_post.read_transimpedance(str(path), frequency)
+    assert cs == pytest.approx(1.65e-12)
+    assert zmag == pytest.approx(np.full_like(frequency, 1e6))
+    path.write_text("frequency zmag\n" + "\n".join(f"{f:.9e} 1e6" for f in frequency) + "\n")
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.read_transimpedance(str(path), frequency)
+    path.write_text("frequency zmag cs\n" + "\n".join(f"{f:.9e} 1e6 1e-9" for f in frequency) + "\n")
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.read_transimpedance(str(path), frequency)
+
+
 def test_devices_are_grouped_by_path(tmp_path):
     print("checking the grouping of per-device spectra")
     frequency = np.logspace(0, 6, 30)
