@@ -147,3 +147,9 @@ transfer, where the top-plate switch of phi2 opens as the phi1 switches and the 
 The audit did not split that error further, and no fix is made in this round: the longer delay
 gives back the input sample's margin (6.97 of 7 time constants at ss_cold), so the fix needs the
 two gaps apart, which was not tried. The project's 2 mV goals stand in ``signoff/pending``.
+
+The cause was found later (``doc/notes/integ1-offset-phase1-edge.rst``): the steady error came
+with the phase-1 loads that C1 switches (OTA1's chopper latch, the summer and CMFB phases, the
+comparator's reset) rising together with P1. Audited at 0.2 ns, the longer phase-2 feedback delay
+moved the offset by only 0.06 mV, so the third credited to it above, at 0.1 ns, lies within the
+audit's scatter with the step. C1 now rises with P1D.
