@@ -101,9 +101,7 @@ xgr23 VDDD VSSD RST23 R23B drivers_inv
 xor23 VDDD VSSD R23B R23 drivers_inv
 
 * summer and CMFB phases
-* C1 rises with P1D, after T1 and the input gates, and falls with P1. Rising with P1 it put a
-* steady charge into every transfer, about 1 mV of offset at tt (doc/notes/integ1-offset-phase1-edge.rst).
-xgc1 VDDD VSSD P1 P1D C1B drivers_nand2  $ 200 fF of summer and CMFB gates on C1B, timed by make switches
+xgc1 VDDD VSSD P1 C1B drivers_inv wn=2u wp=5u  $ 200 fF of summer and CMFB gates
 xoc1 VDDD VSSD C1B C1 drivers_inv wn=2u wp=5u
 xgc1d VDDD VSSD P1D C1DB drivers_inv wn=2u wp=5u
 xoc1d VDDD VSSD C1DB C1D drivers_inv wn=2u wp=5u

@@ -218,10 +218,10 @@ signed: decoded minus applied VF - VS.
      - CI run of 2b1560a
    * - Input-referred noise at 85 C
      - 60 uVrms (stretch 40)
-     - 46.1 to 48.5 uVrms
+     - 45.2 to 49.5 uVrms
      - every corner
-     - schematic, estimate
-     - CI run of 2b1560a
+     - extracted, estimate on each corner's Cs
+     - CI run of d02232b
    * - Phase margin, integrators 1 to 3
      - 60 deg
      - 89.96, 93.73, 93.57 deg lowest
@@ -266,8 +266,10 @@ signed: decoded minus applied VF - VS.
      - CI run of 2b1560a
 
 Every corner decodes 1.2 to 2.5 mV high. The charge audit at tt and 0 V puts this offset in a
-steady error of every transfer, about a third of it from the shortened phase-2 feedback delay of
-the clock generator (``doc/notes/integ1-first-transfers-ss-cold.rst``). It is within the
+steady error of every transfer, which comes with the phase-1 loads of C1 rising together with P1.
+A C1 that rises with P1D took the offset at tt to +0.39 mV in the CI run of d02232b, but is not yet
+in the cells, because the sign-off's frames then stopped too often to finish in CI's time
+(``doc/notes/integ1-offset-phase1-edge.rst``). It is within the
 specification's rows, but it leaves the reset-level row 0.15 mV of margin and misses the
 project's 2 mV goals at tt, ss_cold and ff_hot. In the earlier sign-off run of commit b199521 the
 conversion at ss_cold was 9.34 mV off, from the first two F transfers after the reset; the reset

@@ -295,8 +295,11 @@ then read the revised plan. The findings are numbered on from the tables above.
      - moderate
      - The frame benches print the signed error (``signed_error_mv``), the project's row
        ``zero_ss_cold`` runs a 0 V frame at ss_cold, and the charge audit separates the mean error
-       per transfer from the part that depends on the step.
-     - The ``zero_ss_cold`` row and the charge audit run.
+       per transfer from the part that depends on the step. The audit traced the steady error to
+       the phase-1 loads of C1 rising with P1. A C1 that rises with P1D took the offset at tt from
+       +1.70 to +0.39 mV, but is not yet in the cells (``doc/notes/integ1-offset-phase1-edge.rst``).
+     - The ``zero_ss_cold`` and ``offset`` rows, the charge audits at tt and 0 V of that note, and
+       the CI run of d02232b.
    * - 29
      - Neither Icarus nor the XSPICE flip-flops model recovery or removal, so a logic bench passes
        with or without a power-down synchroniser.

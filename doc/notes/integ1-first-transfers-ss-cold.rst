@@ -152,4 +152,5 @@ The cause was found later (``doc/notes/integ1-offset-phase1-edge.rst``): the ste
 with the phase-1 loads that C1 switches (OTA1's chopper latch, the summer and CMFB phases, the
 comparator's reset) rising together with P1. Audited at 0.2 ns, the longer phase-2 feedback delay
 moved the offset by only 0.06 mV, so the third credited to it above, at 0.1 ns, lies within the
-audit's scatter with the step. C1 now rises with P1D.
+audit's scatter with the step. A C1 that rises with P1D removed most of the offset at tt, but it is
+not yet in the cells, because the sign-off's frames stopped too often with it.

@@ -42,7 +42,7 @@ its own work tree outside the sign-off:
    * - the input gates rise late (``E``)
      - +182, +189, +125 uV
      - +1.11 mV
-   * - C1 rises with P1D, about 1.5 ns after P1 (``F``, the fix)
+   * - C1 rises with P1D, about 1.5 ns after P1 (``F``, the change tried below)
      - -42, +91, -25 uV
      - +0.15 mV
 
@@ -54,54 +54,84 @@ at 0.1 ns, moved it by 0.06 mV at 0.2 ns. So the error comes from C1 rising toge
 of C1's loads makes it, the chopper turning OTA1 over while T1 kicks the top plates, the summer and
 CMFB capacitors reaching V1 at that moment, or the comparator's reset, was not split further.
 
-Fix
----
+Fix, tried and not yet adopted
+------------------------------
 
-The drivers' C1 now comes from a NAND of P1 and P1D in place of an inverter of P1, so it rises
-with the delayed phase, about 1.5 ns after P1 at tt, and still falls with P1, which keeps the
-summer's sample and the comparator's clock where they were. The chopper still turns over in phi1,
-when no charge is transferred, and the phase-1 window of the summer and the CMFB is shorter by
-that delay: ``make switches`` gives the CMFB of integ1 15.4 of its 10 time constants at ss_cold,
-and every row meets its rule. The NAND uses the drivers' existing cell and P1D, so no delay was
-added.
+A NAND of P1 and P1D in place of the inverter of P1 that makes C1B (``xgc1`` in
+``cells/drivers.spice``) lets C1 rise with the delayed phase, about 1.5 ns after P1 at tt, and
+still fall with P1, which keeps the summer's sample and the comparator's clock where they were.
+The chopper still turns over in phi1, when no charge is transferred. ``make switches`` on that
+change gave every row within its rule, the CMFB of integ1 at 15.4 of its 10 time constants at
+ss_cold (17.2 before), the row that the shorter phase-1 window moves most. The NAND uses the
+drivers' existing cell and P1D, so no delay is added.
 
 Results
 -------
 
-Whole frames on the drawn core's extraction with the fix, run one at a time with ``signoff sim`` in
-work tree ``F`` (0.2 ns, KLU, four of them sharing the cores with the audits), against the CI run
-of 2b1560a:
+The CI run of d02232b carried the change. Its finished frames, against the CI run of 2b1560a on
+the cells without it:
 
 .. list-table::
    :header-rows: 1
 
    * - Frame
      - Corner
-     - Before (CI run of 2b1560a)
-     - With C1 on P1D
-     - CPU, attempts
+     - CI run of 2b1560a
+     - CI run of d02232b (C1 on P1D)
+     - Attempts in d02232b
    * - 0 V (offset row)
      - tt
      - +1.70 mV
      - +0.39 mV
-     - 44.3 min, 1
+     - 1
+   * - VF = VS = -0.3 V and +0.3 V (reset-level row)
+     - tt
+     - +1.72, +1.85 mV
+     - -0.38, +0.89 mV
+     - 1, 1
    * - -0.3 V conversion
      - tt
      - +2.45 mV
      - +0.93 mV
-     - 44.0 min, 1
-   * - VF = VS = +0.3 V (reset-level row)
+     - 1
+   * - +0.3 V (gain and model benches)
      - tt
-     - +1.85 mV
-     - +0.89 mV
-     - 44.2 min, 1
+     - +1.12 mV
+     - -0.81 mV
+     - 2
+   * - -0.3 V conversion
+     - ss_hot
+     - +1.21 mV
+     - +1.08 mV
+     - 1
    * - 0 V (project's goal)
      - ss_cold
      - +2.35 mV
      - +1.89 mV
-     - 52.2 min, 2 (the first attempt stopped)
+     - 2
+   * - +0.3 V wake
+     - ss_hot
+     - +0.49 mV
+     - -0.85 mV
+     - 1
+   * - +0.3 V wake
+     - ff_hot
+     - +0.42 mV
+     - -2.07 mV
+     - 1
 
-At tt the offset fell by 1.3 mV and the reset-level row now has 1.1 mV to spare. At ss_cold it fell
-by only 0.46 mV and the 0 V frame stays 0.11 mV inside the project's 2 mV goal. The ss_cold audit
-with the fix, which would split what is left there, was not run. The sign-off run gives every
-corner (README).
+At tt the offset fell from +1.70 to +0.39 mV and the reset-level row would have 1.1 mV to spare
+instead of 0.15. The gain error (-299.07 and +299.19 mV) is 0.29 %, against 0.22 %, and the model
+agreement 0.27 % against 0.37 %. At ss_cold the 0 V frame fell by only 0.46 mV, and at ff_hot the
+wake frame moved by -2.5 mV to 2.07 mV off, past the project's 2 mV goal, so the change moves the
+corners apart and is not the whole cure. The ss_cold and ff_hot audits with it were not run.
+
+The change is not in the cells, because the sign-off could not carry it within CI's time. In the
+CI run of d02232b, six of the 13 frame-length runs stopped with "timestep too small" on the
+0.2 ns rung, four of them late in the frame (the ff_hot conversion at 16.2 us, the ss_cold
+conversion at 12.2 us, the tt wake frame at 14.0 us and the ss_cold wake frame at 12.5 us, which
+stopped again at 8.8 us on the 0.16 ns rung), against two early stops on the cells without it.
+A second attempt that starts 70 minutes into the run cannot end within the frame benches'
+110 minutes, so the run could not pass (README, run table). The next step is the change with a
+step control that does not stop, or with the loads of C1 split so that only the one that makes
+the error waits for P1D.

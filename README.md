@@ -51,12 +51,20 @@ commit 2b1560a (shared/ beside it without write bits, an empty HOME, CI=true) on
 whole run took 5081 s (84.7 minutes) and 606 CPU minutes. It is the last complete sign-off, and
 the tables below give its figures. Its frames step at most 0.2 ns (`frame-step` in
 `signoff/pending`). "CI run of 27433cf" is the same on the commit before the frames' step and
-sharing changed; its slice configuration did not finish.
+sharing changed; its slice configuration did not finish. "CI run of d02232b" is the same on a
+commit whose drivers raised C1 with P1D: it ended SIGNOFF FAIL for the slice, because four frame
+runs could not finish their reruns in time, and that change was taken back out of the cells, so
+the present cells are those of the CI run of 2b1560a. Its noise figures stand, since its noise
+bench holds none of the drivers.
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
 extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
-steady error of every transfer, about a third of it from the shortened phase-2 feedback delay of
-the clock generator (`doc/notes/integ1-first-transfers-ss-cold.rst`). The project's 2 mV goals
+steady error of every transfer. Audits of copies of the cells traced it to the phase-1 loads of
+C1 (OTA1's chopper latch, the summer and CMFB phases, the comparator's reset) rising together with
+P1: a C1 that rises with P1D took the offset at tt from +1.70 to +0.39 mV in the CI run of
+d02232b. That change is not in the cells, because six of that run's 13 frame-length runs then
+stopped with "timestep too small", four of them late in the frame, and the run could not end
+within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). The project's 2 mV goals
 are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 
 | Frame | Corner | Signed error | Power | CPU, attempts | CI run of 27433cf (0.1 ns) |
@@ -86,8 +94,8 @@ are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 | power_down_current | at most 1 uA | 0.496 uA | ff_hot | CI run of 2b1560a | met |
 | ota1_gain | at least 60 dB | 68.31 dB, lowest of 30 mismatch samples (highest 72.95) | ss_cold | CI run of 2b1560a | met |
 | ota1_gain_swing | at least 54 dB | 66.50 dB, lowest of 30 mismatch samples | ss_cold | CI run of 2b1560a | met |
-| noise | at most 60 uVrms | 46.1 to 48.5 uVrms, highest at ff_hot (estimate from .noise) | every corner, 85 C | CI run of 2b1560a | met |
-| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of 2b1560a | stretch, missed |
+| noise | at most 60 uVrms | 45.2 to 49.5 uVrms, highest at ff_hot (estimate from .noise, sampling term on each corner's Cs, 1.355 to 1.655 pF) | every corner, 85 C | CI run of d02232b (its noise bench holds none of the drivers) | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of d02232b | stretch, missed |
 | integ1_phase_margin (drawn core alone) | at least 60 deg | 89.86 deg lowest (tt), 95.35 highest | every corner | CI run of 2b1560a, `signoff/integ1.toml` | met |
 | integ1/2/3 phase margin | at least 60 deg | 89.96, 93.73, 93.57 deg lowest | every corner | CI run of 2b1560a | met |
 | integ1/2/3 CMFB phase margin | at least 45 deg | 119.27, 100.30, 100.51 deg lowest | every corner | CI run of 2b1560a | met |
@@ -107,7 +115,8 @@ figure is an estimate: ngspice has no periodic noise analysis, so the bench take
 the first integrator held in its transfer phase, groups the sources by device and part, and
 carries OTA1's own devices through the chopped weights, currents at the summing nodes through the
 charge they leave on Ci over the frame, and the rest through the plain weights
-(`scripts/noise_post.py`). `doc/notes/` explains each design failure and each open row.
+(`scripts/noise_post.py`). The bench reads the corner's Cs from a lone MIM capacitor of Cs's size
+in its AC pass, and the estimate takes it for the sampling term and the referral. `doc/notes/` explains each design failure and each open row.
 
 ### Frame transients
 
@@ -172,6 +181,11 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of 2b1560a) | every corner | | 5014 s of wall time, 591 user and 2 system CPU minutes, with 13 frame-length runs (two of them on their second attempt) |
 | drawn core's sign-off (CI run of 2b1560a) | every corner | | 678 s of wall time, 729 s user and 4 s system CPU, beside the slice's |
 | whole CI (CI run of 2b1560a, 8 cores) | all | | 5081 s of wall time (84.7 minutes); 604 user and 2.4 system CPU minutes in the steps it waited for, of them 52 s in `make test` |
+| a frame at 0.2 ns with KLU, first attempt, with C1 rising on P1D (CI run of d02232b, 13 frame-length runs and the short benches sharing 8 cores) | tt | 17.4 us | 41.8 to 42.3 min at tt, 41.4 min at ss_hot (-0.3 V), 43.3 and 44.2 min for the wake frames at ss_hot and ff_hot; six of the 13 frame-length runs stopped on the 0.2 ns rung, four of them after 12 us |
+| slice sign-off (CI run of d02232b) | every corner | | 6929 s of wall time, 698 user and 3 system CPU minutes; SIGNOFF FAIL: the ss_cold and ff_hot conversions and the tt and ss_cold wake frames had not finished their second or third attempts after their benches' 110 minutes |
+| drawn core's sign-off (CI run of d02232b) | every corner | | 884 s of wall time, 966 s user and 8 s system CPU, SIGNOFF PASS |
+| whole CI (CI run of d02232b, 8 cores) | all | | 7008 s of wall time (116.8 minutes), exit status 1; 715 user and 2.9 system CPU minutes in the steps it waited for |
+| whole CI on landing, on the cells of 3d1a8fa (the present cells), as the issue tracker reports it | all | | passed in 5713 s of wall time; its CPU time is not on record here |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
@@ -180,7 +194,8 @@ second attempt (0.16 ns). The gain bench read its -0.3 V frame from the frame be
 bench its +0.3 V frame from the gain bench. With 24 runs allowed at once, every frame-length run
 started within the first minutes of the sign-off, and the last one ended about 80 minutes into it. A frame costs about three times the plan's 12 CPU minutes, and the sign-off about three
 times its 200 CPU minutes (pending row `frame-cpu`), so the sign-off fits CI's 120 minutes only on
-8 cores, with about 35 minutes to spare.
+8 cores, with about 35 minutes to spare. It fits only while few frames stop: in the CI run of
+d02232b four late stops pushed second and third attempts past the frame benches' 110 minutes.
 
 ## Running it
 
