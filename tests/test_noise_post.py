@@ -190,3 +190,18 @@ def test_missing_and_garbled_spectra_fail(tmp_path):
     text.write_text("frequency onoise_spectrum\n1 2\n")
     with pytest.raises(noise_post.NoiseError):
         noise_post.read_raw(str(text))
+
+
+def test_bench_cs_matches_the_cell():
+    print("checking that the noise bench's lone Cs has the size of integ1's xcsp")
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    def size(path, name):
+        with open(os.path.join(root, path)) as stream:
+            for line in stream:
+                fields = line.split()
+                if fields and fields[0] == name:
+                    return [field for field in fields if field.startswith(("w=", "l="))]
+        raise AssertionError(f"{path} has no {name}")
+
+    assert size("benches/noise.sp", "xcs") == size("cells/integ1.spice", "xcsp")
