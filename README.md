@@ -67,7 +67,7 @@ stopped with "timestep too small", four of them late in the frame, and the run c
 within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). The project's 2 mV goals
 are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 
-| Frame | Corner | Signed error | Power | CPU, attempts | CI run of 27433cf (0.1 ns) |
+| Frame | Corner | Signed error (CI run of 2b1560a) | Power (CI run of 2b1560a) | CPU, attempts (CI run of 2b1560a) | CI run of 27433cf (0.1 ns) |
 |---|---|---|---|---|---|
 | -0.3 V conversion | tt | +2.45 mV | 1.039 mW | 35.2 min, 1 (its gain twin shared it) | stopped |
 | -0.3 V conversion | ss_cold | +2.10 mV | 0.520 mW | 36.7 min, 1 | +2.16 mV |
@@ -181,7 +181,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of 2b1560a) | every corner | | 5014 s of wall time, 591 user and 2 system CPU minutes, with 13 frame-length runs (two of them on their second attempt) |
 | drawn core's sign-off (CI run of 2b1560a) | every corner | | 678 s of wall time, 729 s user and 4 s system CPU, beside the slice's |
 | whole CI (CI run of 2b1560a, 8 cores) | all | | 5081 s of wall time (84.7 minutes); 604 user and 2.4 system CPU minutes in the steps it waited for, of them 52 s in `make test` |
-| a frame at 0.2 ns with KLU, first attempt, with C1 rising on P1D (CI run of d02232b, 13 frame-length runs and the short benches sharing 8 cores) | tt | 17.4 us | 41.8 to 42.3 min at tt, 41.4 min at ss_hot (-0.3 V), 43.3 and 44.2 min for the wake frames at ss_hot and ff_hot; six of the 13 frame-length runs stopped on the 0.2 ns rung, four of them after 12 us |
+| a frame at 0.2 ns with KLU, first attempt, with C1 rising on P1D (CI run of d02232b, 13 frame-length runs and the short benches sharing 8 cores) | tt | 17.4 us | 41.8 to 42.3 min at tt, 0.67 of the 0.1 ns frame of the CI run of 27433cf on this machine (62.5 min; no control ran in the same run), 41.4 min at ss_hot (-0.3 V), 43.3 and 44.2 min for the wake frames at ss_hot and ff_hot; six of the 13 frame-length runs stopped on the 0.2 ns rung, four of them after 12 us |
 | slice sign-off (CI run of d02232b) | every corner | | 6929 s of wall time, 698 user and 3 system CPU minutes; SIGNOFF FAIL: the ss_cold and ff_hot conversions and the tt and ss_cold wake frames had not finished their second or third attempts after their benches' 110 minutes |
 | drawn core's sign-off (CI run of d02232b) | every corner | | 884 s of wall time, 966 s user and 8 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of d02232b, 8 cores) | all | | 7008 s of wall time (116.8 minutes), exit status 1; 715 user and 2.9 system CPU minutes in the steps it waited for |
