@@ -27,6 +27,13 @@ DOUT_BITS = 14
 # (doc/notes/slice-simulation-time.rst).
 STEP_LADDER = ("0.2n", "0.16n", "0.25n")
 
+# Niceness of a frame's transient
+# The sign-off starts every run at once, and the frame-length runs set its length. Run at the
+# normal priority they starved the flow bench's two threads past its 40 minutes in a CI run on
+# landing, so they yield the cores to the short benches, which then finish first. The frames take
+# the same CPU time, and with every core busy that CPU sets the sign-off's length either way.
+FRAME_NICENESS = 10
+
 STEP_LINE = re.compile(r"^\.csparam\s+tmax\s*=", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.IGNORECASE)
 STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.e]+)", re.IGNORECASE)
@@ -114,10 +121,15 @@ def judge_log(text):
     raise BenchError("ngspice failed: " + " | ".join(errors[:3]))
 
 
+def lower_priority():
+    os.nice(FRAME_NICENESS)
+
+
 def run_ngspice(deck, work):
-    """Run one transient; return its exit code and CPU seconds."""
+    """Run one transient at a lower priority; return its exit code and CPU seconds."""
     with open(os.path.join(work, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=work, stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=lower_priority)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime

@@ -226,3 +226,19 @@ def test_failed_frame_fails_its_sharers(tmp_path, monkeypatch):
         with pytest.raises(frame_runs.BenchError):
             frame_runs.run_frame(str(work / name), "benches/frame.sp", {"diff": -0.3, "common": 0}, name)
     assert len(calls) == 1
+
+
+def test_transient_runs_at_a_lower_priority(tmp_path, monkeypatch):
+    print("checking that a frame's ngspice runs niced, so the short benches get the cores first")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nnice > niceness.txt\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    code, _ = frame_runs.run_ngspice("frame.sp", str(work))
+    assert code == 0
+    expected = min(os.nice(0) + frame_runs.FRAME_NICENESS, 19)
+    assert int((work / "niceness.txt").read_text()) == expected
