@@ -298,8 +298,11 @@ then read the revised plan. The findings are numbered on from the tables above.
        per transfer from the part that depends on the step. The audit traced the steady error to
        the phase-1 loads of C1 rising with P1. A C1 that rises with P1D took the offset at tt from
        +1.70 to +0.39 mV, but is not yet in the cells (``doc/notes/integ1-offset-phase1-edge.rst``).
-     - The ``zero_ss_cold`` and ``offset`` rows, the charge audits at tt and 0 V of that note, and
-       the CI run of d02232b.
+       Split further, the audit put the error in OTA1's chopper turning over together with T1; the
+       chopper latch alone on P1D overcorrected the frames to about -2.1 mV at tt, and with either
+       change the frames stopped far more often.
+     - The ``zero_ss_cold`` and ``offset`` rows, the charge audits at tt and 0 V of that note, the
+       CI run of d02232b and the frame runs of the chopper-latch change in that note.
    * - 29
      - Neither Icarus nor the XSPICE flip-flops model recovery or removal, so a logic bench passes
        with or without a power-down synchroniser.

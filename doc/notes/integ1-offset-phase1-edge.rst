@@ -132,6 +132,91 @@ CI run of d02232b, six of the 13 frame-length runs stopped with "timestep too sm
 conversion at 12.2 us, the tt wake frame at 14.0 us and the ss_cold wake frame at 12.5 us, which
 stopped again at 8.8 us on the 0.16 ns rung), against two early stops on the cells without it.
 A second attempt that starts 70 minutes into the run cannot end within the frame benches'
-110 minutes, so the run could not pass (README, run table). The next step is the change with a
-step control that does not stop, or with the loads of C1 split so that only the one that makes
-the error waits for P1D.
+110 minutes, so the run could not pass (README, run table). The next step was to split the loads of C1, so
+that only the one that makes the error waits for P1D.
+
+Which load of C1
+----------------
+
+Three more copies of the cells of 3f0e3ea, each with one group of C1's loads moved to a copy of
+C1 that rises with P1D and falls with P1 (a NAND of P1 and P1D and an inverter, as in the change
+above), were audited at tt and 0 V with the same deck and 0.2 ns step, each in its own work tree
+outside the repository (``/work/wt/G``, ``H`` and ``I``, ``build/audit_tt0``):
+
+.. list-table:: Charge audit at tt and 0 V, 0.2 ns largest step
+   :header-rows: 1
+
+   * - Cells
+     - F, S, P error a transfer at V1
+     - Decoded
+   * - as committed (``A`` above)
+     - +137, +231, +170 uV
+     - +1.10 mV
+   * - the first integrator's CMFB switches late (``G``)
+     - +304, +393, +311 uV
+     - +2.09 mV
+   * - OTA1's chopper latch late (``H``)
+     - -44, -63, -31 uV
+     - -0.32 mV
+   * - the rest late: the CMFBs of integrators 2 and 3, the comparator's reset and the two mode
+       latches (``I``)
+     - +156, +290, +93 uV
+     - +1.34 mV
+
+So the chopper turning OTA1 over in the same instant as T1 closes makes the error, and the first
+integrator's CMFB switching at that instant takes part of it back.
+
+Chopper latch on P1D, tried and not adopted
+-------------------------------------------
+
+The latch that moves the chopper state (``xlch``) was then given its own gate pair, a NAND of P1
+and P1D and a small inverter, so that the chopper turns over about 1.5 ns into phi1 and every other
+load stays on C1. ``make switches`` met every row (in the work tree ``/work/wt/J``). The 13
+frame-length runs of a sign-off were run from that tree, one bench at one corner a run, all at once on
+the 8 cores (``build/q_frame_*`` and ``build/q_wake_*``):
+
+.. list-table:: Frames with the chopper latch on P1D, 0.2 ns rung first
+   :header-rows: 1
+
+   * - Frame
+     - Corner
+     - Result
+   * - 0 V (offset row)
+     - tt
+     - stopped with "timestep too small" on all three rungs (3.08, 2.74 and 4.09 us)
+   * - VF = VS = -0.3 V and +0.3 V (reset-level row)
+     - tt
+     - -1.97 and -2.25 mV, against +1.72 and +1.85 mV in the CI run of 2b1560a
+   * - -0.3 V conversion, +0.3 V frame
+     - tt
+     - -301.39 and +297.18 mV: offset about -2.1 mV, gain error -0.24 %
+   * - -0.3 V conversion
+     - ss_cold, ss_hot, ff_hot
+     - stopped at 13.48, 9.16 and 11.15 us on the 0.2 ns rung; their second attempts were not
+       waited for
+   * - 0 V (project's goal)
+     - ss_cold
+     - stopped at 4.16 us on the 0.2 ns rung
+   * - +0.3 V wake
+     - tt
+     - stopped at 7.26 and 7.54 us on the first two rungs
+   * - +0.3 V wake
+     - ss_cold, ss_hot, ff_hot
+     - +1.17, -0.75 and -2.91 mV
+
+The audit's 112 clocks predicted -0.32 mV at tt, but the whole frames moved the other way by more
+than the error they were to remove, to about -2.1 mV, and past the reset-level row's 2 mV. Six of
+the 13 runs stopped on the first rung, against two in the CI run of 2b1560a, as with C1 on P1D.
+Both changes put a second large switching event into phi1, about 1.5 ns after P1, and with both
+the frames stopped far more often. The change is not in the cells.
+
+Attempts for the project's 2 mV goals
+-------------------------------------
+
+1. C1 rising with P1D (CI run of d02232b): tt offset +0.39 mV, ss_cold 0 V +1.89 mV, ff_hot wake
+   -2.07 mV, six of 13 frame runs stopped.
+2. OTA1's chopper latch alone on P1D (``/work/wt/J``): offset about -2.1 mV at tt, ff_hot wake
+   -2.91 mV, six of 13 frame runs stopped on the first rung.
+
+A third attempt would have to move the chopper's turn-over without adding an edge inside phi1, for
+example into the non-overlap gap before P1, and it needs the 13 frame runs to judge the stops.

@@ -281,7 +281,11 @@ Two changes cut the sign-off's frame-length runs without touching a transient:
   prints ``shared = 1``. 15 frame-length runs become 13.
 - ``.ci/run`` lets the slice's sign-off start 24 runs at once. signoff hands out one core a run in
   the order of the rows, so with 8 the frames went in two waves, and the project's 0 V frame at
-  ss_cold, the last row, started only after every short run.
+  ss_cold, the last row, started only after every short run. With every run at one priority the
+  flow bench's two threads then shared the cores with the 13 frames, and in the CI run on landing
+  of 3f0e3ea the flow had not finished after its 40 minutes, so its five rows got no value. Each
+  frame's ngspice now runs at niceness 10, so the short benches get the cores first; the frames
+  take the same CPU time, which sets the sign-off's length either way.
 
 Attempts of the third round
 ---------------------------

@@ -142,7 +142,9 @@ larger limits with a tighter truncation tolerance or Gear integration, cost as m
 (`doc/notes/slice-simulation-time.rst`). The gain bench shares its -0.3 V frame with the frame
 bench and its +0.3 V frame with the model bench: the bench that asks first runs the frame, and the
 other reads copies of its files. The sign-off thus holds 13 frame-length runs, and `.ci/run` lets
-it start them all at once. The charge audit shows
+it start them all at once. Each frame's ngspice runs at niceness 10 (`scripts/frame_runs.py`), so
+the flow bench and the other short benches get the cores first: in the CI run on landing of
+3f0e3ea, with every run at one priority, the flow bench had not finished after its 40 minutes. The charge audit shows
 that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
 between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
 (`doc/notes/slice-gain-error.rst`).
@@ -186,6 +188,9 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | drawn core's sign-off (CI run of d02232b) | every corner | | 884 s of wall time, 966 s user and 8 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of d02232b, 8 cores) | all | | 7008 s of wall time (116.8 minutes), exit status 1; 715 user and 2.9 system CPU minutes in the steps it waited for |
 | whole CI on landing, on the cells of 3d1a8fa (the present cells), as the issue tracker reports it | all | | passed in 5713 s of wall time; its CPU time is not on record here |
+| whole CI on landing of 3f0e3ea (the present cells), as the issue tracker reports it | all | | failed after 6162 s of wall time, with 716 user and 2.4 system CPU minutes: the slice passed 21 of 26 spec items, and the five rows of the flow bench got no value, because the flow had not finished after its 40 minutes with every frame at the same priority |
+| flow bench run by hand (`build/flow`), beside three charge-audit runs | none | | 412 s of wall time, 10.6 user CPU minutes |
+| the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of the same frames' CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
