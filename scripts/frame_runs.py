@@ -22,7 +22,7 @@ DOUT_BITS = 14
 # A Newton attempt that runs away to NaN ends an ngspice transient for good, because the kit's
 # PSP model has no voltage limiting and the OSDI loader restarts from the failed iterate. Another
 # step limit moves the time points off the one that stopped the run
-# (doc/notes/frame-timestep-too-small.rst). 0.2 ns takes about 0.6 of the CPU of 0.1 ns, and
+# (doc/notes/frame-timestep-too-small.rst). 0.2 ns takes 0.7 of the CPU of 0.1 ns side by side, and
 # moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it
 # (doc/notes/slice-simulation-time.rst).
 STEP_LADDER = ("0.2n", "0.16n", "0.25n")

@@ -297,6 +297,47 @@ Attempts of the third round
    within 0.16 mV of the control. It misses the plan's 12 minutes (about 35 CPU minutes a frame)
    and the 0.1 mV rule at tt, and it is the control the sign-off now uses.
 
+Same-machine control
+--------------------
+
+The ratios above compare runs made at different times. The decks of two frames of the CI run of
+7a6f576 (the +0.3 V reset-level frame at tt and the -0.3 V conversion at ss_cold) were then run at
+0.1 and 0.2 ns, the four side by side on one 8-core machine with nothing else running
+(``/work/ctl``, outside the repository):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Step
+     - CPU
+     - Newton iterations
+     - Decoded
+   * - +0.3 V common, tt
+     - 0.1 ns
+     - 19.9 min
+     - 525237
+     - +1.6906 mV
+   * - +0.3 V common, tt
+     - 0.2 ns
+     - 14.1 min, 0.71 of 0.1 ns
+     - 361176
+     - +1.8505 mV
+   * - -0.3 V, ss_cold
+     - 0.1 ns
+     - 20.9 min
+     - 531555
+     - -297.8406 mV
+   * - -0.3 V, ss_cold
+     - 0.2 ns
+     - 14.3 min, 0.69 of 0.1 ns
+     - 374013
+     - -297.8958 mV
+
+Each run repeated the iterations and the decoded value of the same frame in the earlier runs to
+the digit, so the frames are deterministic across these machines, and 0.2 ns saves about 0.3 of
+the CPU, not the 0.4 that the runs made at different times suggested.
+
 In the ngspice source read for this note (NIiter in ``src/maths/ni/niiter.c`` of recent
 versions), any iteration limit below 100 is raised to 100, so ITL4 cannot shorten a diverging
 attempt, and its last iterate is where the next attempt starts. The installed binary was not

@@ -55,7 +55,11 @@ sharing changed; its slice configuration did not finish. "CI run of d02232b" is 
 commit whose drivers raised C1 with P1D: it ended SIGNOFF FAIL for the slice, because four frame
 runs could not finish their reruns in time, and that change was taken back out of the cells, so
 the present cells are those of the CI run of 2b1560a. Its noise figures stand, since its noise
-bench holds none of the drivers.
+bench holds none of the drivers. "CI run of 7a6f576" is the same on this round's last code commit
+(its frames niced), on another 8-core machine (AMD EPYC) that runs a frame in about 0.43 of the
+CPU time: both configurations ended SIGNOFF PASS with every planted fault caught, in 2166 s
+(36.1 minutes) and 264 CPU minutes, and it reproduced every signed error and every row figure of
+the tables below to the printed digit, including the same two early stops.
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
 extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
@@ -67,21 +71,21 @@ stopped with "timestep too small", four of them late in the frame, and the run c
 within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). The project's 2 mV goals
 are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 
-| Frame | Corner | Signed error (CI run of 2b1560a) | Power (CI run of 2b1560a) | CPU, attempts (CI run of 2b1560a) | CI run of 27433cf (0.1 ns) |
-|---|---|---|---|---|---|
-| -0.3 V conversion | tt | +2.45 mV | 1.039 mW | 35.2 min, 1 (its gain twin shared it) | stopped |
-| -0.3 V conversion | ss_cold | +2.10 mV | 0.520 mW | 36.7 min, 1 | +2.16 mV |
-| -0.3 V conversion | ss_hot | +1.21 mV | 0.844 mW | 35.0 min, 1 | +1.28 mV |
-| -0.3 V conversion | ff_hot | +2.07 mV | 1.773 mW | 42.2 min, 2 (the first stopped at 0.78 us) | +2.29 mV |
-| +0.3 V wake, 2 us after release | tt | +1.12 mV | | 37.2 min, 1 | did not finish |
-| +0.3 V wake | ss_cold | +2.13 mV | | 38.8 min, 1 | did not finish |
-| +0.3 V wake | ss_hot | +0.49 mV | | 37.6 min, 1 | did not finish |
-| +0.3 V wake | ff_hot | +0.42 mV | | 45.7 min, 2 (the first stopped at 1.72 us) | did not finish |
-| 0 V (offset) | tt | +1.70 mV | | 35.2 min, 1 | +1.54 mV (0.08 ns) |
-| 0 V (project's goal) | ss_cold | +2.35 mV | | 37.2 min, 1 | not run |
-| VF = VS = -0.3 V (reset level) | tt | +1.72 mV | | 35.9 min, 1 | stopped |
-| VF = VS = +0.3 V (reset level) | tt | +1.85 mV | | 35.5 min, 1 | +1.69 mV |
-| +0.3 V (gain and model benches) | tt | +1.12 mV | | 35.0 min, 1 (the model bench shared it) | |
+| Frame | Corner | Signed error (CI runs of 2b1560a and 7a6f576) | Power (CI run of 2b1560a) | CPU, attempts (CI run of 2b1560a) | CPU (CI run of 7a6f576) | CI run of 27433cf (0.1 ns) |
+|---|---|---|---|---|---|---|
+| -0.3 V conversion | tt | +2.45 mV | 1.039 mW | 35.2 min, 1 (its gain twin shared it) | 15.3 min | stopped |
+| -0.3 V conversion | ss_cold | +2.10 mV | 0.520 mW | 36.7 min, 1 | 15.7 min | +2.16 mV |
+| -0.3 V conversion | ss_hot | +1.21 mV | 0.844 mW | 35.0 min, 1 | 15.1 min | +1.28 mV |
+| -0.3 V conversion | ff_hot | +2.07 mV | 1.773 mW | 42.2 min, 2 (the first stopped at 0.78 us) | 17.2 min, 2 (the same stop) | +2.29 mV |
+| +0.3 V wake, 2 us after release | tt | +1.12 mV | | 37.2 min, 1 | 15.9 min | did not finish |
+| +0.3 V wake | ss_cold | +2.13 mV | | 38.8 min, 1 | 16.2 min | did not finish |
+| +0.3 V wake | ss_hot | +0.49 mV | | 37.6 min, 1 | 15.8 min | did not finish |
+| +0.3 V wake | ff_hot | +0.42 mV | | 45.7 min, 2 (the first stopped at 1.72 us) | 18.6 min, 2 (the same stop) | did not finish |
+| 0 V (offset) | tt | +1.70 mV | | 35.2 min, 1 | 15.2 min | +1.54 mV (0.08 ns) |
+| 0 V (project's goal) | ss_cold | +2.35 mV | | 37.2 min, 1 | 15.6 min | not run |
+| VF = VS = -0.3 V (reset level) | tt | +1.72 mV | | 35.9 min, 1 | 15.1 min | stopped |
+| VF = VS = +0.3 V (reset level) | tt | +1.85 mV | | 35.5 min, 1 | 15.2 min | +1.69 mV |
+| +0.3 V (gain and model benches) | tt | +1.12 mV | | 35.0 min, 1 (the model bench shared it) | 15.1 min | |
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
@@ -131,8 +135,8 @@ remove them, so a run that still stops goes again with the next step limit of a 
 (0.2, 0.16 and 0.25 ns). Every frame run prints its attempts, its CPU minutes, whether another
 bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
 windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
-A frame at 0.2 ns costs about 0.6 of one at 0.1 ns, and moved the decoded values by +0.16 mV at tt
-and -0.06 mV at ss_cold against it, more than the 0.1 mV that a change of step control may move
+A frame at 0.2 ns costs 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run side by side on one
+machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it, more than the 0.1 mV that a change of step control may move
 them at tt (`frame-step` in `signoff/pending`). At 0.08 ns the same tt frame decoded 0.24 mV away
 from 0.1 ns, so at tt the decoded value scatters by about a quarter of a millivolt with the step
 limit, and the 0.2 ns value lies inside that scatter (`build/exp`). The sign-off uses it anyway, because at 0.1 ns
@@ -190,6 +194,12 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | whole CI on landing, on the cells of 3d1a8fa (the present cells), as the issue tracker reports it | all | | passed in 5713 s of wall time; its CPU time is not on record here |
 | whole CI on landing of 3f0e3ea (the present cells), as the issue tracker reports it | all | | failed after 6162 s of wall time, with 716 user and 2.4 system CPU minutes: the slice passed 21 of 26 spec items, and the five rows of the flow bench got no value, because the flow had not finished after its 40 minutes with every frame at the same priority |
 | flow bench run by hand (`build/flow`), beside three charge-audit runs | none | | 412 s of wall time, 10.6 user CPU minutes |
+| a frame at 0.2 ns with KLU, first attempt, niced (CI run of 7a6f576, 13 frame-length runs and the short benches sharing 8 cores of a faster machine) | tt, ss_cold | 17.4 us | 15.1 to 15.3 min at tt and 15.6 to 15.7 min at ss_cold; 206 CPU minutes for the 13 frame-length runs with both second attempts |
+| the +0.3 V reset-level frame at tt and the -0.3 V conversion at ss_cold, from the decks of the CI run of 7a6f576, each at 0.1 and 0.2 ns, the four side by side on the same machine (`/work/ctl`, outside the repository) | tt, ss_cold | 17.4 us | 0.2 ns: 14.1 min at tt and 14.3 min at ss_cold; 0.1 ns: 19.9 and 20.9 min; so 0.71 and 0.69 of the control, with 361176 against 525237 and 374013 against 531555 Newton iterations. Decoded +1.8505 against +1.6906 mV at tt and -297.8958 against -297.8406 mV at ss_cold, the figures of the CI runs of 2b1560a and 27433cf to the digit |
+| flow bench (CI run of 7a6f576) | none | | the flow finished in 425 s of wall time, with the frames niced beside it |
+| slice sign-off (CI run of 7a6f576) | every corner | | 2131 s of wall time, 255 user and 1.1 system CPU minutes, SIGNOFF PASS |
+| drawn core's sign-off (CI run of 7a6f576) | every corner | | 227 s of wall time, 403 s user and 3 s system CPU, SIGNOFF PASS |
+| whole CI (CI run of 7a6f576, 8 cores of a faster machine) | all | | 2166 s of wall time (36.1 minutes), exit status 0; 262.5 user and 1.2 system CPU minutes in the steps it waited for, of them 27 s in `make test` |
 | the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of the same frames' CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
@@ -197,10 +207,13 @@ of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; t
 conversion stopped at 0.78 us and the ff_hot wake frame at 1.72 us, and each went through on its
 second attempt (0.16 ns). The gain bench read its -0.3 V frame from the frame bench and the model
 bench its +0.3 V frame from the gain bench. With 24 runs allowed at once, every frame-length run
-started within the first minutes of the sign-off, and the last one ended about 80 minutes into it. A frame costs about three times the plan's 12 CPU minutes, and the sign-off about three
+started within the first minutes of the sign-off, and the last one ended about 80 minutes into it. On that machine a frame costs about three times the plan's 12 CPU minutes, and the sign-off about three
 times its 200 CPU minutes (pending row `frame-cpu`), so the sign-off fits CI's 120 minutes only on
 8 cores, with about 35 minutes to spare. It fits only while few frames stop: in the CI run of
-d02232b four late stops pushed second and third attempts past the frame benches' 110 minutes.
+d02232b four late stops pushed second and third attempts past the frame benches' 110 minutes. On
+the faster machine of the CI run of 7a6f576 the same frames took 15.1 to 18.6 CPU minutes and the
+slice's sign-off 255 CPU minutes, still over the budgets of 12 and 200, and the whole CI 36.1
+minutes; the budgets are held on the slower machine.
 
 ## Running it
 
