@@ -299,8 +299,9 @@ then read the revised plan. The findings are numbered on from the tables above.
        the phase-1 loads of C1 rising with P1. A C1 that rises with P1D took the offset at tt from
        +1.70 to +0.39 mV, but is not yet in the cells (``doc/notes/integ1-offset-phase1-edge.rst``).
        Split further, the audit put the error in OTA1's chopper turning over together with T1; the
-       chopper latch alone on P1D overcorrected the frames to about -2.1 mV at tt, and with either
-       change the frames stopped far more often.
+       chopper latch alone on P1D overcorrected the frames to about -2.1 mV at tt, and turning the
+       chopper over in the gap before phi1 raised the offset to +2.45 mV. The error is a steep
+       function of the turn-over time, and the cure left is a chopper that moves less charge.
      - The ``zero_ss_cold`` and ``offset`` rows, the charge audits at tt and 0 V of that note, the
        CI run of d02232b and the frame runs of the chopper-latch change in that note.
    * - 29

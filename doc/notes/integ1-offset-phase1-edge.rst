@@ -217,6 +217,46 @@ Attempts for the project's 2 mV goals
    -2.07 mV, six of 13 frame runs stopped.
 2. OTA1's chopper latch alone on P1D (``/work/wt/J``): offset about -2.1 mV at tt, ff_hot wake
    -2.91 mV, six of 13 frame runs stopped on the first rung.
+3. OTA1's chopper latch opened by a NOR of P1 and P2D (``/work/wt/K``), so that the chopper turns
+   over in the non-overlap gap before phi1, with T1, T2 and the reference switches open. A
+   2.2 us run of the frame deck with P1, P2, P2D and CH written out (``/work/ctl/ktime``) put
+   the turn-over 0.9 ns after P2D falls and 2.9 ns before P1 rises at ss_cold, and 0.4 and
+   1.7 ns at ff_hot. The 13 frame-length runs, made as for attempt 2 (``build/q_*``), gave:
 
-A third attempt would have to move the chopper's turn-over without adding an edge inside phi1, for
-example into the non-overlap gap before P1, and it needs the 13 frame runs to judge the stops.
+   .. list-table::
+      :header-rows: 1
+
+      * - Frame
+        - Corner
+        - Signed error
+      * - 0 V (offset row)
+        - tt
+        - +2.45 mV, against +1.70 mV on the present cells
+      * - VF = VS = -0.3 V and +0.3 V (reset-level row)
+        - tt
+        - +2.53 and +2.58 mV, past the row's 2 mV
+      * - -0.3 V conversion
+        - tt, ss_cold, ss_hot, ff_hot
+        - +3.31, +2.19, +3.06 and +3.77 mV
+      * - 0 V (project's goal)
+        - ss_cold
+        - +2.28 mV
+      * - +0.3 V wake
+        - tt, ss_cold
+        - +1.69 and +2.29 mV
+      * - +0.3 V (gain and model benches)
+        - tt
+        - stopped at 9.16 us on the first rung
+      * - +0.3 V wake
+        - ss_hot, ff_hot
+        - stopped at 13.62 and 17.03 us on the first rung
+
+   Three of the 13 runs stopped on the first rung, and their second attempts were not waited
+   for. The change is not in the cells.
+
+The three attempts place the chopper's turn-over about 3 ns before P1, with P1 and 1.5 ns after
+it, and the decoded offset at tt goes from +2.45 through +1.70 to about -2.1 mV. The error is a
+steep function of where the turn-over falls against the start of phi1, so no fixed delay can hold
+it near zero over the corners, and every edge added inside phi1 made the frames stop more often.
+The cure left is in the chopper itself, less charge moved when it turns over, which changes OTA1
+and the drawn core and was not tried here.

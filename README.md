@@ -68,8 +68,11 @@ C1 (OTA1's chopper latch, the summer and CMFB phases, the comparator's reset) ri
 P1: a C1 that rises with P1D took the offset at tt from +1.70 to +0.39 mV in the CI run of
 d02232b. That change is not in the cells, because six of that run's 13 frame-length runs then
 stopped with "timestep too small", four of them late in the frame, and the run could not end
-within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). The project's 2 mV goals
-are missed at tt, ss_cold and ff_hot (`signoff/pending`).
+within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). Split further, the audit
+put the error in OTA1's chopper turning over together with T1. Turning it over 1.5 ns later moved
+the tt frames to about -2.1 mV, and turning it over in the gap before phi1 raised the offset to
++2.45 mV, so the error is a steep function of the turn-over time and no fixed delay cures it over
+the corners. The project's 2 mV goals are missed at tt, ss_cold and ff_hot (`signoff/pending`).
 
 | Frame | Corner | Signed error (CI runs of 2b1560a and 7a6f576) | Power (CI run of 2b1560a) | CPU, attempts (CI run of 2b1560a) | CPU (CI run of 7a6f576) | CI run of 27433cf (0.1 ns) |
 |---|---|---|---|---|---|---|
