@@ -139,7 +139,8 @@ remove them, so a run that still stops goes again with the next step limit of a 
 bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
 windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
 A frame at 0.2 ns costs 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run side by side on one
-machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it, more than the 0.1 mV that a change of step control may move
+machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it, more
+than the 0.1 mV that a change of step control may move
 them at tt (`frame-step` in `signoff/pending`). At 0.08 ns the same tt frame decoded 0.24 mV away
 from 0.1 ns, so at tt the decoded value scatters by about a quarter of a millivolt with the step
 limit, and the 0.2 ns value lies inside that scatter (`build/exp`). The sign-off uses it anyway, because at 0.1 ns
@@ -204,7 +205,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | drawn core's sign-off (CI run of 7a6f576) | every corner | | 227 s of wall time, 403 s user and 3 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of 7a6f576, 8 cores of a faster machine) | all | | 2166 s of wall time (36.1 minutes), exit status 0; 262.5 user and 1.2 system CPU minutes in the steps it waited for, of them 27 s in `make test` |
 | the 13 frame-length runs of the chopper turned over in the gap before phi1 (`/work/wt/K`, `build/q_*`, as for the row below) | tt | 17.4 us | 16.3 to 16.6 CPU minutes a frame at tt that ran through; three of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
-| the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of the same frames' CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
+| the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of a frame's CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
