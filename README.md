@@ -59,7 +59,9 @@ bench holds none of the drivers. "CI run of 7a6f576" is the same on this round's
 frames (the commits after it change only docs, comments and `signoff/pending`), on another 8-core machine (AMD EPYC) that runs a frame in about 0.43 of the
 CPU time: both configurations ended SIGNOFF PASS with every planted fault caught, in 2166 s
 (36.1 minutes) and 264 CPU minutes, and it reproduced every signed error and every row figure of
-the tables below to the printed digit, including the same two early stops.
+the tables below to the printed digit, including the same two early stops. The CI run of 3d986ec,
+the same on the last commit before this sentence, ended the same way in 2132 s (35.5 minutes) and
+261 CPU minutes, with the same sign-off table.
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
 extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
@@ -204,6 +206,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of 7a6f576) | every corner | | 2131 s of wall time, 255 user and 1.1 system CPU minutes, SIGNOFF PASS |
 | drawn core's sign-off (CI run of 7a6f576) | every corner | | 227 s of wall time, 403 s user and 3 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of 7a6f576, 8 cores of a faster machine) | all | | 2166 s of wall time (36.1 minutes), exit status 0; 262.5 user and 1.2 system CPU minutes in the steps it waited for, of them 27 s in `make test` |
+| whole CI (CI run of 3d986ec, the same machine as the CI run of 7a6f576) | all | | 2132 s of wall time (35.5 minutes), exit status 0; 260.0 user and 1.1 system CPU minutes in the steps it waited for; slice sign-off 2104 s and 254 user CPU minutes, drawn core's 211 s and 371 s user CPU |
 | the 13 frame-length runs of the chopper turned over in the gap before phi1 (`/work/wt/K`, `build/q_*`, as for the row below) | tt | 17.4 us | 16.3 to 16.6 CPU minutes a frame at tt that ran through; three of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 | the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of a frame's CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 
