@@ -266,12 +266,9 @@ signed: decoded minus applied VF - VS.
      - CI run of 2b1560a
 
 Every corner decodes 1.2 to 2.5 mV high. The charge audit at tt and 0 V puts this offset in a
-steady error of every transfer, which comes with the phase-1 loads of C1 rising together with P1.
-A C1 that rises with P1D took the offset at tt to +0.39 mV in the CI run of d02232b, but is not yet
-in the cells, because the sign-off's frames then stopped too often to finish in CI's time. Split
-further, the audit put the error in OTA1's chopper turning over together with T1, but the chopper
-latch alone on P1D moved the tt frames to about -2.1 mV, and turning the chopper over in the gap
-before phi1 raised the offset to +2.45 mV; the cure left is a chopper that moves less charge
+steady error of every transfer, made by OTA1's chopper turning over together with the top-plate
+switch T1 at the start of phi1. The error moves steeply with the turn-over time, so no fixed
+delay removes it over the corners; the cure left is a chopper that moves less charge
 (``doc/notes/integ1-offset-phase1-edge.rst``). It is within the
 specification's rows, but it leaves the reset-level row 0.15 mV of margin and misses the
 project's 2 mV goals at tt, ss_cold and ff_hot. In the earlier sign-off run of commit b199521 the

@@ -252,8 +252,8 @@ then read the revised plan. The findings are numbered on from the tables above.
        The frames first kept the 0.1 ns ladder and factor with KLU. A third round found that
        limits above 0.2 ns, with a tighter truncation tolerance or Gear, cost as much or stopped,
        and moved the frames to a 0.2 ns ladder (0.7 of the CPU side by side on one machine,
-       decoded values within 0.16 mV of 0.1 ns), shared frames between benches (13 frame-length runs instead of 15) and started
-       them all at once. The budget and the 0.1 mV rule at tt are still missed.
+       decoded values within 0.16 mV of 0.1 ns), shared frames between benches (13 frame-length
+       runs instead of 15) and started them all at once. The budget and the 0.1 mV rule at tt are still missed.
      - Every frame run prints its CPU minutes, attempts and largest accepted step inside the
        switching windows. The README's run table, the CI time, and the ``frame-cpu`` and
        ``frame-step`` rows of ``signoff/pending`` while the budget and the rule are missed.

@@ -154,8 +154,8 @@ bench and its +0.3 V frame with the model bench: the bench that asks first runs 
 other reads copies of its files. The sign-off thus holds 13 frame-length runs, and `.ci/run` lets
 it start them all at once. Each frame's ngspice runs at niceness 10 (`scripts/frame_runs.py`), so
 the flow bench and the other short benches get the cores first: in the CI run on landing of
-3f0e3ea, with every run at one priority, the flow bench had not finished after its 40 minutes. The charge audit shows
-that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
+3f0e3ea, with every run at one priority, the flow bench had not finished after its 40 minutes.
+The charge audit shows that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
 between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
 (`doc/notes/slice-gain-error.rst`).
 
