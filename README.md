@@ -59,9 +59,11 @@ bench holds none of the drivers. "CI run of 7a6f576" is the same on this round's
 frames (the commits after it change only docs, comments and `signoff/pending`), on another 8-core machine (AMD EPYC) that runs a frame in about 0.43 of the
 CPU time: both configurations ended SIGNOFF PASS with every planted fault caught, in 2166 s
 (36.1 minutes) and 264 CPU minutes, and it reproduced every signed error and every row figure of
-the tables below to the printed digit, including the same two early stops. The CI run of 3d986ec,
-the same on the last commit before this sentence, ended the same way in 2132 s (35.5 minutes) and
-261 CPU minutes, with the same sign-off table.
+the tables below to the printed digit, including the same two early stops. The CI run of 3d986ec
+ended the same way in 2132 s (35.5 minutes) and 261 CPU minutes, with the same sign-off table.
+"CI run of 5544af3" is the final run, the same on the last commit before the one that added this
+sentence, with two 0.1 ns control frames run beside it: both configurations ended SIGNOFF PASS in
+2598 s (43.3 minutes), with the same sign-off table.
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
 extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
@@ -206,6 +208,10 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of 7a6f576) | every corner | | 2131 s of wall time, 255 user and 1.1 system CPU minutes, SIGNOFF PASS |
 | drawn core's sign-off (CI run of 7a6f576) | every corner | | 227 s of wall time, 403 s user and 3 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of 7a6f576, 8 cores of a faster machine) | all | | 2166 s of wall time (36.1 minutes), exit status 0; 262.5 user and 1.2 system CPU minutes in the steps it waited for, of them 27 s in `make test` |
+| a frame at 0.2 ns with KLU, first attempt, niced (CI run of 5544af3, the final run: 13 frame-length runs, the short benches and two control frames sharing the 8 cores of the machine of the CI run of 7a6f576) | tt, ss_cold | 17.4 us | 16.7 to 17.0 min at tt and 17.2 to 17.7 min at ss_cold; the ff_hot conversion and wake frames 19.2 and 20.9 min over both attempts |
+| 0.1 ns control frames, run from the decks of the CI run of 3d986ec at niceness 10 beside the CI run of 5544af3 (`/work/ctl2`, outside the repository) | tt, ss_cold | 17.4 us | 24.3 min for the +0.3 V reset-level frame at tt and 24.2 min for the -0.3 V conversion at ss_cold, so the run's 0.2 ns frames took 0.69 (16.7 min) and 0.71 (17.2 min) of the control; decoded +1.6906 and -297.8406 mV, against +1.8505 and -297.8958 mV at 0.2 ns |
+| slice sign-off (CI run of 5544af3) | every corner | | 2565 s of wall time, 277 user and 1.1 system CPU minutes, SIGNOFF PASS |
+| whole CI (CI run of 5544af3, the final run) | all | | 2598 s of wall time (43.3 minutes) with the two control frames beside it, exit status 0; 283.8 user and 1.2 system CPU minutes in the steps it waited for |
 | whole CI (CI run of 3d986ec, the same machine as the CI run of 7a6f576) | all | | 2132 s of wall time (35.5 minutes), exit status 0; 260.0 user and 1.1 system CPU minutes in the steps it waited for; slice sign-off 2104 s and 254 user CPU minutes, drawn core's 211 s and 371 s user CPU |
 | the 13 frame-length runs of the chopper turned over in the gap before phi1 (`/work/wt/K`, `build/q_*`, as for the row below) | tt | 17.4 us | 16.3 to 16.6 CPU minutes a frame at tt that ran through; three of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 | the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of a frame's CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
