@@ -188,6 +188,15 @@ ROWS = [
 
 SUPPLIES = ("VDDA", "VSSA")
 
+# Nets that carry the integrator's charge, and the switch phases that must not run beside them
+# An edge coupled into one side only is a charge of one sign every clock, which the premodulator
+# does not cancel: C2B beside OUTP's spine put 11.8 fF on OUTP and 0.2 fF on OUTN.
+QUIET = {"SUMP", "SUMN", "GATEP", "GATEN", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN",
+         "REFP", "REFN", "o.gp", "o.gn", "o.xp", "o.xm", "o.cp", "o.cm", "o.qp", "o.qm", "o.tp",
+         "o.tm", "o.gbp", "o.gbm", "o.dbp", "o.dbm"}
+PHASES = {"T1", "T1B", "SF", "SFB", "SS", "SSB", "SZ", "SZB", "T2", "T2B", "DP", "DPB", "DN",
+          "DNB", "R1", "R1B", "C1", "C1B", "C2", "C2B", "CH", "CHB"}
+
 # Layers
 L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
@@ -199,6 +208,7 @@ PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
 TEXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
 
 # Wiring dimensions in um
+# KEEP is the least distance between the centres of a quiet spine and a phase spine.
 STUB = 0.22
 TRACK = 0.22
 SPINE = 0.30
@@ -208,6 +218,7 @@ TILE_GAP = 0.80
 TAP_EVERY = 15.0
 ROW_LIMIT = 140.0
 CHANNEL_MARGIN = 0.50
+KEEP = 3.0
 
 
 def grid(value):
@@ -632,20 +643,41 @@ def place_row(kind, tiles):
     return placed
 
 
+def apart(a, b):
+    """True if a quiet net and a switch phase must not lie side by side."""
+    return (a in QUIET and b in PHASES) or (a in PHASES and b in QUIET)
+
+
 def pack(segments):
-    """Left-edge packing of (net, x0, x1) into lines; returns net -> line index."""
-    lines, where = [], {}
+    """Left-edge packing of (net, x0, x1) into lines; returns net -> line index.
+
+    A quiet net and a switch phase never take neighbouring lines where their spans overlap.
+    """
+    lines, held, where = [], [], {}
     segments = [s for s in segments if s[0] in SUPPLIES] + [s for s in segments if s[0] not in SUPPLIES]
+
+    def beside(k, net, x0, x1):
+        return any(apart(net, n) and a < x1 + KEEP and b > x0 - KEEP
+                   for j in (k - 1, k + 1) if 0 <= j < len(held) for n, a, b in held[j])
+
     for net, x0, x1 in sorted(segments, key=lambda s: s[1]):
         width = POWER if net in SUPPLIES else TRACK
         for k, end in enumerate(lines):
-            if end + GAP + width < x0:
+            if end + GAP + width < x0 and not beside(k, net, x0, x1):
                 lines[k] = x1 + width
+                held[k].append((net, x0, x1))
                 where[net] = k
                 break
         else:
+            k = len(lines)
+            if beside(k, net, x0, x1):
+                # leave an empty line between them
+                lines.append(-1e9)
+                held.append([])
+                k += 1
             lines.append(x1 + width)
-            where[net] = len(lines) - 1
+            held.append([(net, x0, x1)])
+            where[net] = k
     return where, len(lines)
 
 
@@ -705,6 +737,8 @@ def main():
             x = want + (k // 2 + 1) * step * (1 if k % 2 else -1) if k else want
             x0, x1 = x - width / 2 - GAP - 0.15, x + width / 2 + GAP + 0.15
             clash = any(a < x1 and b > x0 and lo <= high and hi >= low for a, b, lo, hi in taken)
+            clash = clash or any(apart(net, other) and abs(sx - x) < KEEP and sl <= high and sh >= low
+                                 for other, (sx, sl, sh, sw) in spines.items())
             clash = clash or any(a < x1 and b > x0 and low <= 2 * r and high >= 2 * r + 1 for r, a, b in blocks)
             if not clash:
                 break

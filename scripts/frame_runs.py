@@ -24,8 +24,10 @@ DOUT_BITS = 14
 # step limit moves the time points off the one that stopped the run
 # (doc/notes/frame-timestep-too-small.rst). 0.2 ns takes 0.7 of the CPU of 0.1 ns side by side, and
 # moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it
-# (doc/notes/slice-simulation-time.rst).
-STEP_LADDER = ("0.2n", "0.16n", "0.25n")
+# (doc/notes/slice-simulation-time.rst). With the drawn core's phases kept from its signal nets,
+# the ss_cold wake frame stopped on all of 0.2, 0.16 and 0.25 ns and ran through at 0.125 ns
+# (doc/notes/integ1-layout-phase-coupling.rst), so a fourth, shorter rung follows.
+STEP_LADDER = ("0.2n", "0.16n", "0.25n", "0.125n")
 
 # Niceness of a frame's transient
 # The sign-off starts every run at once, and the frame-length runs set its length. Run at the

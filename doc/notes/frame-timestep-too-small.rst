@@ -137,7 +137,7 @@ switches left the stop at 0.9136 us (``x_Xrst``). Two decks are too few to call 
 the cause, because any change moves the time points, but it is the first lead. The 48 um delay
 gives the input sample its margin (``doc/notes/integ1-input-settling.rst``), so it was kept.
 
-The frames now step at most 0.2 ns (ladder 0.2, 0.16 and 0.25 ns), which the sign-off needs to
+The frames now step at most 0.2 ns (ladder 0.2, 0.16, 0.25 and 0.125 ns), which the sign-off needs to
 fit CI's time (``doc/notes/slice-simulation-time.rst``). Whole frames from the decks of the CI run
 of 27433cf at 0.2 ns (``build/exp``) ran through at tt (-0.3 V and +0.3 V common), ss_cold and
 ss_hot (wake), and stopped at 0.78 us at ff_hot (-0.3 V). With the phase-2 feedback delay back at

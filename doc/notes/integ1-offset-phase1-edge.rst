@@ -140,18 +140,21 @@ Which load of C1
 
 Three more copies of the cells of 3f0e3ea, each with one group of C1's loads moved to a copy of
 C1 that rises with P1D and falls with P1 (a NAND of P1 and P1D and an inverter, as in the change
-above), were audited at tt and 0 V with the same deck and 0.2 ns step, each in its own work tree
-outside the repository (``/work/wt/G``, ``H`` and ``I``, ``build/audit_tt0``):
+above), were audited at tt and 0 V with the committed audit deck, whose largest step is 0.1 ns,
+each in its own work tree outside the repository (``/work/wt/G``, ``H`` and ``I``,
+``build/audit_tt0``; each run's deck holds ``tran 0.2n ... 0.1n`` and wrote about 79700 points).
+The cells as committed, audited with the same deck on the present commit (``/work/wt/P``), gave
+the figures of "What failed" to the digit:
 
-.. list-table:: Charge audit at tt and 0 V, 0.2 ns largest step
+.. list-table:: Charge audit at tt and 0 V, 0.1 ns largest step
    :header-rows: 1
 
    * - Cells
      - F, S, P error a transfer at V1
      - Decoded
-   * - as committed (``A`` above)
-     - +137, +231, +170 uV
-     - +1.10 mV
+   * - as committed (``P``)
+     - +209, +295, +199 uV
+     - +1.51 mV
    * - the first integrator's CMFB switches late (``G``)
      - +304, +393, +311 uV
      - +2.09 mV
@@ -163,8 +166,11 @@ outside the repository (``/work/wt/G``, ``H`` and ``I``, ``build/audit_tt0``):
      - +156, +290, +93 uV
      - +1.34 mV
 
-So the chopper turning OTA1 over in the same instant as T1 closes makes the error, and the first
-integrator's CMFB switching at that instant takes part of it back.
+An earlier version of this note gave these three runs as 0.2 ns audits and set them against
+``A`` (+1.10 mV at 0.2 ns); their decks show 0.1 ns, so they are set against ``P`` here. Against
+it, the late chopper latch moved the decoded offset by -1.83 mV, the late CMFB by +0.58 mV and the
+rest by -0.17 mV. So the chopper turning OTA1 over in the same instant as T1 closes moves the
+error most, and the first integrator's CMFB switching at that instant takes part of it back.
 
 Chopper latch on P1D, tried and not adopted
 -------------------------------------------
@@ -258,5 +264,8 @@ The three attempts place the chopper's turn-over about 3 ns before P1, with P1 a
 it, and the decoded offset at tt goes from +2.45 through +1.70 to about -2.1 mV. The error is a
 steep function of where the turn-over falls against the start of phi1, so no fixed delay can hold
 it near zero over the corners, and every edge added inside phi1 made the frames stop more often.
-The cure left is in the chopper itself, less charge moved when it turns over, which changes OTA1
-and the drawn core and was not tried here.
+
+The cause was later found in the drawn core's wiring, not in the chopper: the schematic core
+audits at -0.05 mV with the same cells, and the drawn core's layout ran switch phases beside one
+side of the integrator's differential nets. Its cure, in the layout, is in "Switch phases beside
+the first integrator's nets".

@@ -268,7 +268,8 @@ decoded value scatters by about a quarter of a millivolt with the step limit (0.
 0.1 ns +1.69, 0.15 ns +1.80, 0.2 ns +1.85 mV), and the 0.2 ns value lies inside that scatter.
 The 0.2 ns runs stop as well: one of the first six on the present cells (``N1``, at 0.78 us),
 and both frames of a copy with the longer feedback delay, so the ladder stays. The sign-off's frames
-nevertheless step at 0.2 ns (ladder 0.2, 0.16 and 0.25 ns), because with 0.1 ns the sign-off
+nevertheless step at 0.2 ns (ladder 0.2, 0.16 and 0.25 ns, and 0.125 ns since the layout of
+"Switch phases beside the first integrator's nets"), because with 0.1 ns the sign-off
 cannot finish in CI's time on this machine at all; the miss stands in ``signoff/pending`` as
 ``frame-step``.
 

@@ -23,7 +23,8 @@ Every analog block is a transistor-level SPICE subcircuit on the kit's sg13_lv d
 and rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The first
 integrator (`cells/integ1.spice`: OTA1 with its chopper and CMFB, the premodulator, sampling, DAC
 and reset switches, Cs and Ci) is the drawn core. `layout/integ1.py` places the kit's PCells for
-it, and `signoff/integ1.toml` signs it off on its extracted netlist. `make extraction` merges the
+it and routes it, keeping the switch phases away from the integrator's signal nets, and
+`signoff/integ1.toml` signs it off on its extracted netlist. `make extraction` merges the
 extraction's fingers back into the schematic's devices (`scripts/merge_extraction.py`), and every
 slice bench loads that netlist in place of the core's schematic. OTA1 is chopped once a clock in phi1 at
 its input gates, fold nodes and PMOS cascode sources, from a chopper state that the sequencer
@@ -139,7 +140,7 @@ kit's PSP 103.6 has no voltage limiting, and ngspice's OSDI loader restarts a re
 the failed iterate, so one runaway attempt poisons every later one
 (`doc/notes/frame-timestep-too-small.rst`). A short step makes such attempts rare but does not
 remove them, so a run that still stops goes again with the next step limit of a fixed ladder
-(0.2, 0.16 and 0.25 ns). Every frame run prints its attempts, its CPU minutes, whether another
+(0.2, 0.16, 0.25 and 0.125 ns). Every frame run prints its attempts, its CPU minutes, whether another
 bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
 windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
 A frame at 0.2 ns costs 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run side by side on one
