@@ -253,10 +253,14 @@ then read the revised plan. The findings are numbered on from the tables above.
        limits above 0.2 ns, with a tighter truncation tolerance or Gear, cost as much or stopped,
        and moved the frames to a 0.2 ns ladder (0.7 of the CPU side by side on one machine,
        decoded values within 0.16 mV of 0.1 ns), shared frames between benches (13 frame-length
-       runs instead of 15) and started them all at once. The budget and the 0.1 mV rule at tt are still missed.
+       runs instead of 15) and started them all at once. With the drawn core's phases kept from
+       its signal nets, 0.2 ns moves the decoded values by -0.04 mV at tt and +0.09 mV at ss_cold,
+       within the 0.1 mV rule, but more frames stop on it than on 0.1 ns, so a fourth rung of
+       0.125 ns was added. The budget and the rule on reruns are still missed.
      - Every frame run prints its CPU minutes, attempts and largest accepted step inside the
        switching windows. The README's run table, the CI time, and the ``frame-cpu`` and
-       ``frame-step`` rows of ``signoff/pending`` while the budget and the rule are missed.
+       ``frame-step`` rows of ``signoff/pending`` while the budget and the rule on reruns are
+       missed.
    * - 24
      - At ss_cold the extracted slice decoded -0.3 V and +0.3 V 9.34 and 9.23 mV off, against 0.37
        to 0.57 mV at the other corners.
@@ -300,10 +304,13 @@ then read the revised plan. The findings are numbered on from the tables above.
        +1.70 to +0.39 mV, but is not yet in the cells (``doc/notes/integ1-offset-phase1-edge.rst``).
        Split further, the audit put the error in OTA1's chopper turning over together with T1; the
        chopper latch alone on P1D overcorrected the frames to about -2.1 mV at tt, and turning the
-       chopper over in the gap before phi1 raised the offset to +2.45 mV. The error is a steep
-       function of the turn-over time, and the cure left is a chopper that moves less charge.
-     - The ``zero_ss_cold`` and ``offset`` rows, the charge audits at tt and 0 V of that note, the
-       CI run of d02232b and the frame runs of the chopper-latch change in that note.
+       chopper over in the gap before phi1 raised the offset to +2.45 mV. The schematic core then
+       audited at -0.05 mV, chopped or not, and the drawn core lost most of its offset when the
+       switch phases lost their couplings: its wiring ran phases beside one side of a pair only
+       (C2B 11.8 fF to OUTP, 0.2 fF to OUTN). ``layout/integ1.py`` now keeps the phases 3 um from
+       the integrator's signal nets (``doc/notes/integ1-layout-phase-coupling.rst``).
+     - The ``zero_ss_cold``, ``offset``, ``conversion_goal`` and ``wake_goal`` rows, the charge
+       audits of both notes, and the CI run of e7b6fc3.
    * - 29
      - Neither Icarus nor the XSPICE flip-flops model recovery or removal, so a logic bench passes
        with or without a power-down synchroniser.

@@ -176,8 +176,30 @@ one corner a run (``build/fr``), against the CI run of 2b1560a:
      - +2.13 mV
      - stopped at 5.17, 2.06 and 2.74 us on the three rungs; +1.56 mV at 0.125 ns, run by hand
        from the first attempt's deck (``/work/ctl3/wake_ssc_0125``)
+   * - +0.3 V wake
+     - ff_hot
+     - +0.42 mV
+     - stopped at 17.47 us on the first rung; the second was not waited for
 
 Every frame that ran through is within the project's 2 mV goals. Four of the 12 frames tried
 stopped on their first rung, against two of 13 in the CI run of 2b1560a, and the ss_cold wake
 frame stopped on all three. The ladder therefore gained a fourth rung of 0.125 ns
 (``scripts/frame_runs.py``).
+
+The CI run of e7b6fc3 carried the change. Each of its frames stopped at the same times and
+decoded the same values as the runs above, and it added the ff_hot wake frame (+0.58 mV on its
+second attempt), the +0.3 V frame of the gain and model benches (+0.42 mV, so a gain error of
+0.103 % against 0.2225 %, and a model agreement of 0.141 % against 0.374 %) and the ss_cold wake
+frame on the fourth rung (+1.56 mV, as by hand). Both configurations ended SIGNOFF PASS, and the
+project's conversion_goal, wake_goal and zero_ss_cold rows were met at 1.13, 1.56 and 1.03 mV.
+Four of its 13 frame-length runs went down the ladder, with 7 reruns in all, and the ff_hot wake
+frame, whose first attempt stopped at 17.47 us, made the slice's sign-off 3833 s long.
+
+0.1 ns control frames, run by hand from the decks of ``build/fr`` beside the other runs
+(``/work/ctl3``), decoded +0.78 mV for VF = VS = +0.3 V at tt (0.2 ns: +0.73 mV) and -299.56 mV for
+the -0.3 V conversion at ss_cold (0.2 ns: -299.47 mV). On the earlier wiring the same frames moved
+by +0.16 and -0.06 mV between the two steps; now by -0.04 and +0.09 mV. The drawn core's offset
+had carried most of the step dependence, as the audits above show: at tt and 0 V the drawn core
+audited at +0.99, +1.51 and +1.10 mV with 0.08, 0.1 and 0.2 ns on the earlier wiring (the last
+in "Offset from the phase-1 loads switching with P1"), and the schematic core at -0.05 mV with the
+chopper running (0.1 ns) and +0.02 mV with it held still (0.125 ns).

@@ -343,3 +343,47 @@ In the ngspice source read for this note (NIiter in ``src/maths/ni/niiter.c`` of
 versions), any iteration limit below 100 is raised to 100, so ITL4 cannot shorten a diverging
 attempt, and its last iterate is where the next attempt starts. The installed binary was not
 checked against that source.
+
+Controls on the new wiring
+--------------------------
+
+With the drawn core's switch phases kept from its signal nets ("Switch phases beside the first
+integrator's nets"), the same two frames were run at 0.1 ns by hand from the 0.2 ns decks of
+``/work/wt/X`` (``/work/ctl3``, outside the repository), beside the 0.2 ns runs at tt and beside
+the CI run of e7b6fc3 at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Step
+     - CPU
+     - Newton iterations
+     - Decoded
+   * - +0.3 V common, tt
+     - 0.1 ns
+     - 28.5 min
+     - 528585
+     - +0.7750 mV
+   * - +0.3 V common, tt
+     - 0.2 ns
+     - 20.7 min, 0.73 of 0.1 ns
+     - 366617
+     - +0.7308 mV
+   * - -0.3 V, ss_cold
+     - 0.1 ns
+     - 27.4 min
+     - 532387
+     - -299.5615 mV
+   * - -0.3 V, ss_cold
+     - 0.2 ns
+     - 20.6 min, 0.75 of 0.1 ns
+     - 376296
+     - -299.4677 mV
+
+0.2 ns now moves the decoded values by -0.04 mV at tt and +0.09 mV at ss_cold, within the 0.1 mV
+rule. The machine ran slower that day: the 0.1 ns tt frame took 28.5 CPU minutes against 19.9 for
+the frame of the earlier wiring the day before, with about the same iterations. The rule on reruns
+is still missed: in the CI run of e7b6fc3 four of the 13 frame-length runs stopped on the 0.2 ns
+rung, against three of 14 at 0.1 ns, and one needed a fourth rung of 0.125 ns.
+

@@ -46,81 +46,78 @@ logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
-Each figure names the run that made it. "CI run of 2b1560a" is `bash .ci/run` on a fresh clone of
-commit 2b1560a (shared/ beside it without write bits, an empty HOME, CI=true) on an 8-core
-2.0 GHz machine. Both configurations ended SIGNOFF PASS, with every planted fault caught, and the
-whole run took 5081 s (84.7 minutes) and 606 CPU minutes. It is the last complete sign-off, and
-the tables below give its figures. Its frames step at most 0.2 ns (`frame-step` in
-`signoff/pending`). "CI run of 27433cf" is the same on the commit before the frames' step and
-sharing changed; its slice configuration did not finish. "CI run of d02232b" is the same on a
-commit whose drivers raised C1 with P1D: it ended SIGNOFF FAIL for the slice, because four frame
-runs could not finish their reruns in time, and that change was taken back out of the cells, so
-the present cells are those of the CI run of 2b1560a. Its noise figures stand, since its noise
-bench holds none of the drivers. "CI run of 7a6f576" is the same on this round's commit that niced the
-frames (the commits after it change only docs, comments and `signoff/pending`), on another 8-core machine (AMD EPYC) that runs a frame in about 0.43 of the
-CPU time: both configurations ended SIGNOFF PASS with every planted fault caught, in 2166 s
-(36.1 minutes) and 264 CPU minutes, and it reproduced every signed error and every row figure of
-the tables below to the printed digit, including the same two early stops. The CI run of 3d986ec
-ended the same way in 2132 s (35.5 minutes) and 261 CPU minutes, with the same sign-off table.
-"CI run of 5544af3" is the final run, the same on the last commit before the one that added this
-sentence, with two 0.1 ns control frames run beside it: both configurations ended SIGNOFF PASS in
-2598 s (43.3 minutes), with the same sign-off table.
+Each figure names the run that made it. "CI run of e7b6fc3" is the final run: `bash .ci/run` on a
+fresh clone of commit e7b6fc3 (shared/ beside it without write bits, an empty HOME, CI=true) on
+an 8-core machine (AMD EPYC). Both configurations ended SIGNOFF PASS, the slice with 26 of 26 spec
+items and every planted fault caught, in 3867 s (64.4 minutes) and 400 CPU minutes; the commits
+after it change only docs and `signoff/pending`. The tables below give its figures. Its frames
+step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the tables and notes
+name: "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's earlier
+wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of
+27433cf", the same on the commit before the frames' step and sharing changed, whose slice
+configuration did not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D,
+which ended SIGNOFF FAIL for the slice because four frame runs could not finish their reruns in
+time (that change was taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the
+cells of 2b1560a on the machine of the final run, which reproduced every figure of the CI run of
+2b1560a to the printed digit in 2166 s (36.1 minutes, 264 CPU minutes) and 2598 s (43.3 minutes,
+with two 0.1 ns control frames beside it).
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
-extraction. Every corner decodes 1.2 to 2.5 mV high: the charge audit at tt puts the offset in a
-steady error of every transfer. Audits of copies of the cells traced it to the phase-1 loads of
-C1 (OTA1's chopper latch, the summer and CMFB phases, the comparator's reset) rising together with
-P1: a C1 that rises with P1D took the offset at tt from +1.70 to +0.39 mV in the CI run of
-d02232b. That change is not in the cells, because six of that run's 13 frame-length runs then
-stopped with "timestep too small", four of them late in the frame, and the run could not end
-within its benches' time (`doc/notes/integ1-offset-phase1-edge.rst`). Split further, the audit
-put the error in OTA1's chopper turning over together with T1. Turning it over 1.5 ns later moved
-the tt frames to about -2.1 mV, and turning it over in the gap before phi1 raised the offset to
-+2.45 mV, so the error is a steep function of the turn-over time and no fixed delay cures it over
-the corners. The project's 2 mV goals are missed at tt, ss_cold and ff_hot (`signoff/pending`).
+extraction. On the earlier wiring every corner decoded 1.2 to 2.5 mV high, a steady error of every
+transfer that the premodulator does not cancel. Charge audits of copies of the cells found it in
+the wiring, not the circuit: the schematic core audits at -0.05 mV at tt and 0 V against +1.51 mV
+on the drawn core, and the drawn core loses most of it when the switch phases lose their couplings
+to its signal nets. The router had run phases beside one side of a pair only (C2B 11.8 fF to OUTP
+and 0.2 fF to OUTN). `layout/integ1.py` now keeps every phase 3 um from the integrator's signal
+nets, and every frame decodes 0.4 to 1.6 mV high, within the project's 2 mV goals at every corner
+(`doc/notes/integ1-layout-phase-coupling.rst`; the earlier attempts at the chopper's timing are in
+`doc/notes/integ1-offset-phase1-edge.rst`). The gain error fell from 0.2225 % to 0.103 % with it.
 
-| Frame | Corner | Signed error (CI runs of 2b1560a and 7a6f576) | Power (CI run of 2b1560a) | CPU, attempts (CI run of 2b1560a) | CPU (CI run of 7a6f576) | CI run of 27433cf (0.1 ns) |
-|---|---|---|---|---|---|---|
-| -0.3 V conversion | tt | +2.45 mV | 1.039 mW | 35.2 min, 1 (its gain twin shared it) | 15.3 min | stopped |
-| -0.3 V conversion | ss_cold | +2.10 mV | 0.520 mW | 36.7 min, 1 | 15.7 min | +2.16 mV |
-| -0.3 V conversion | ss_hot | +1.21 mV | 0.844 mW | 35.0 min, 1 | 15.1 min | +1.28 mV |
-| -0.3 V conversion | ff_hot | +2.07 mV | 1.773 mW | 42.2 min, 2 (the first stopped at 0.78 us) | 17.2 min, 2 (the same stop) | +2.29 mV |
-| +0.3 V wake, 2 us after release | tt | +1.12 mV | | 37.2 min, 1 | 15.9 min | did not finish |
-| +0.3 V wake | ss_cold | +2.13 mV | | 38.8 min, 1 | 16.2 min | did not finish |
-| +0.3 V wake | ss_hot | +0.49 mV | | 37.6 min, 1 | 15.8 min | did not finish |
-| +0.3 V wake | ff_hot | +0.42 mV | | 45.7 min, 2 (the first stopped at 1.72 us) | 18.6 min, 2 (the same stop) | did not finish |
-| 0 V (offset) | tt | +1.70 mV | | 35.2 min, 1 | 15.2 min | +1.54 mV (0.08 ns) |
-| 0 V (project's goal) | ss_cold | +2.35 mV | | 37.2 min, 1 | 15.6 min | not run |
-| VF = VS = -0.3 V (reset level) | tt | +1.72 mV | | 35.9 min, 1 | 15.1 min | stopped |
-| VF = VS = +0.3 V (reset level) | tt | +1.85 mV | | 35.5 min, 1 | 15.2 min | +1.69 mV |
-| +0.3 V (gain and model benches) | tt | +1.12 mV | | 35.0 min, 1 (the model bench shared it) | 15.1 min | |
+| Frame | Corner | Signed error (CI run of e7b6fc3) | Earlier wiring (CI run of 2b1560a) | Power (CI run of e7b6fc3) | CPU, attempts (CI run of e7b6fc3) |
+|---|---|---|---|---|---|
+| -0.3 V conversion | tt | +1.03 mV | +2.45 mV | 1.040 mW | 21.3 min, 1 (its gain twin shared it) |
+| -0.3 V conversion | ss_cold | +0.53 mV | +2.10 mV | 0.520 mW | 21.2 min, 1 |
+| -0.3 V conversion | ss_hot | +0.70 mV | +1.21 mV | 0.844 mW | 20.4 min, 1 |
+| -0.3 V conversion | ff_hot | +1.13 mV | +2.07 mV | 1.774 mW | 32.4 min, 2 (the first stopped at 9.36 us) |
+| +0.3 V wake, 2 us after release | tt | +0.42 mV | +1.12 mV | | 22.0 min, 1 |
+| +0.3 V wake | ss_cold | +1.56 mV | +2.13 mV | | 38.2 min, 4 (stopped at 5.17, 2.06 and 2.74 us; through at 0.125 ns) |
+| +0.3 V wake | ss_hot | +0.52 mV | +0.49 mV | | 21.6 min, 1 |
+| +0.3 V wake | ff_hot | +0.58 mV | +0.42 mV | | 40.9 min, 2 (the first stopped at 17.47 us) |
+| 0 V (offset) | tt | +0.76 mV | +1.70 mV | | 21.1 min, 1 |
+| 0 V (project's goal) | ss_cold | +1.03 mV | +2.35 mV | | 21.9 min, 1 |
+| VF = VS = -0.3 V (reset level) | tt | +0.79 mV | +1.72 mV | | 33.7 min, 3 (stopped at 9.76 and 4.16 us; through at 0.25 ns) |
+| VF = VS = +0.3 V (reset level) | tt | +0.73 mV | +1.85 mV | | 20.8 min, 1 |
+| +0.3 V (gain and model benches) | tt | +0.42 mV | +1.12 mV | | 20.7 min, 1 (the model bench shared it) |
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
-| gain_error | at most 1 % | 0.2225 % (-297.55 and +301.12 mV decoded) | tt | CI run of 2b1560a | met |
-| offset | at most 5 mV | 1.70 mV | tt | CI run of 2b1560a | met |
-| reset_level | at most 2 mV | 1.72 and 1.85 mV at a common level of -0.3 and +0.3 V | tt | CI run of 2b1560a | met, with 0.15 mV to spare |
-| conversion | at most 16 mV | 2.45 (tt), 2.10 (ss_cold), 1.21 (ss_hot), 2.07 mV (ff_hot) | every corner | CI run of 2b1560a | met |
-| wake_up | at most 16 mV | 1.12 (tt), 2.13 (ss_cold), 0.49 (ss_hot), 0.42 mV (ff_hot) | every corner | CI run of 2b1560a | met |
-| power | at most 1.5 mW | 1.039 mW | tt | CI run of 2b1560a | met |
-| power_down_current | at most 1 uA | 0.496 uA | ff_hot | CI run of 2b1560a | met |
-| ota1_gain | at least 60 dB | 68.31 dB, lowest of 30 mismatch samples (highest 72.95) | ss_cold | CI run of 2b1560a | met |
-| ota1_gain_swing | at least 54 dB | 66.50 dB, lowest of 30 mismatch samples | ss_cold | CI run of 2b1560a | met |
-| noise | at most 60 uVrms | 45.2 to 49.5 uVrms, highest at ff_hot (estimate from .noise, sampling term on each corner's Cs, 1.355 to 1.655 pF) | every corner, 85 C | CI run of d02232b (its noise bench holds none of the drivers) | met |
-| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of d02232b | stretch, missed |
-| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.86 deg lowest (tt), 95.35 highest | every corner | CI run of 2b1560a, `signoff/integ1.toml` | met |
-| integ1/2/3 phase margin | at least 60 deg | 89.96, 93.73, 93.57 deg lowest | every corner | CI run of 2b1560a | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 119.27, 100.30, 100.51 deg lowest | every corner | CI run of 2b1560a | met |
-| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | CI run of 2b1560a | met |
-| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48114 um2 (158.7 um by 303.2 um) | | CI run of 2b1560a, `signoff/integ1.toml` | met |
-| model_agreement | at most 0.5 % | 0.374 % (model 299.99 mV against transistors 301.12 mV at +0.3 V) | tt | CI run of 2b1560a | met |
-| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | CI run of 2b1560a | stretch, met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the flops of the XSPICE netlists | none | CI run of 2b1560a | met |
-| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | CI run of 2b1560a | met |
+| gain_error | at most 1 % | 0.103 % (-298.97 and +300.42 mV decoded) | tt | CI run of e7b6fc3 | met |
+| offset | at most 5 mV | 0.76 mV | tt | CI run of e7b6fc3 | met |
+| reset_level | at most 2 mV | 0.79 and 0.73 mV at a common level of -0.3 and +0.3 V | tt | CI run of e7b6fc3 | met |
+| conversion | at most 16 mV | 1.03 (tt), 0.53 (ss_cold), 0.70 (ss_hot), 1.13 mV (ff_hot) | every corner | CI run of e7b6fc3 | met |
+| wake_up | at most 16 mV | 0.42 (tt), 1.56 (ss_cold), 0.52 (ss_hot), 0.58 mV (ff_hot) | every corner | CI run of e7b6fc3 | met |
+| conversion_goal, wake_goal, zero_ss_cold (the project's own) | at most 2 mV | 1.13, 1.56 and 1.03 mV at worst | every corner, ss_cold | CI run of e7b6fc3 | met |
+| power | at most 1.5 mW | 1.040 mW | tt | CI run of e7b6fc3 | met |
+| power_down_current | at most 1 uA | 0.496 uA | ff_hot | CI run of e7b6fc3 | met |
+| ota1_gain | at least 60 dB | 68.31 dB, lowest of 30 mismatch samples (highest 72.95) | ss_cold | CI run of e7b6fc3 | met |
+| ota1_gain_swing | at least 54 dB | 66.50 dB, lowest of 30 mismatch samples | ss_cold | CI run of e7b6fc3 | met |
+| noise | at most 60 uVrms | 45.2 to 49.5 uVrms, highest at ff_hot (estimate from .noise, sampling term on each corner's Cs, 1.355 to 1.655 pF) | every corner, 85 C | CI run of e7b6fc3 | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of e7b6fc3 | stretch, missed |
+| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.74 deg lowest (tt), 95.24 highest | every corner | CI run of e7b6fc3, `signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 89.81, 93.73, 93.57 deg lowest | every corner | CI run of e7b6fc3 | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 119.22, 100.30, 100.51 deg lowest | every corner | CI run of e7b6fc3 | met |
+| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | CI run of e7b6fc3 | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48361 um2 (158.7 um by 304.8 um) | | CI run of e7b6fc3, `signoff/integ1.toml` | met |
+| model_agreement | at most 0.5 % | 0.141 % (model 299.99 mV against transistors 300.42 mV at +0.3 V) | tt | CI run of e7b6fc3 | met |
+| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | CI run of e7b6fc3 | stretch, met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the flops of the XSPICE netlists | none | CI run of e7b6fc3 | met |
+| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | CI run of e7b6fc3 | met |
 
-The offset also takes up most of the margin of the reset_level row and part of the model
-agreement (the model has no offset and decodes +0.3 V as 299.99 mV), and the gain error grew from
-0.0175 % in the earlier sign-off run of b199521 to 0.2225 %, which this round did not trace.
+With the earlier wiring the offset took up most of the margin of the reset_level row and part of
+the model agreement (0.374 %; the model has no offset and decodes +0.3 V as 299.99 mV), and the
+gain error had grown from 0.0175 % in the earlier sign-off run of b199521 to 0.2225 %. The layout
+that keeps the phases from the signal nets took the gain error to 0.103 % as well; what is left
+of it was not traced.
 
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
@@ -143,12 +140,15 @@ remove them, so a run that still stops goes again with the next step limit of a 
 (0.2, 0.16, 0.25 and 0.125 ns). Every frame run prints its attempts, its CPU minutes, whether another
 bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
 windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
-A frame at 0.2 ns costs 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run side by side on one
-machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold against it, more
-than the 0.1 mV that a change of step control may move
-them at tt (`frame-step` in `signoff/pending`). At 0.08 ns the same tt frame decoded 0.24 mV away
-from 0.1 ns, so at tt the decoded value scatters by about a quarter of a millivolt with the step
-limit, and the 0.2 ns value lies inside that scatter (`build/exp`). The sign-off uses it anyway, because at 0.1 ns
+On the earlier wiring a frame at 0.2 ns cost 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run
+side by side on one machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold
+against it (at 0.08 ns the same tt frame decoded 0.24 mV away from 0.1 ns, `build/exp`). With the
+phases kept from the signal nets, 0.2 ns took 0.73 (tt) and 0.75 (ss_cold) of 0.1 ns control
+frames run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by
+-0.04 and +0.09 mV, within the 0.1 mV that a change of step control may move them. But four of
+the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns rung, more than the 0.1 ns
+control's three of 14, and the ss_cold wake frame ran through only on the fourth rung (`frame-step`
+in `signoff/pending`). The sign-off uses it anyway, because at 0.1 ns
 the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf
 and cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and
 larger limits with a tighter truncation tolerance or Gear integration, cost as much or stopped
@@ -169,7 +169,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | switch table, worst row at ss_cold | input sample 7.3 time constants of its whole path against 7 (27.5 ns of phase over 3.79 ns), after its gates were moved to turn on with phi1 and the phase-2 feedback delay was shortened; every other switch 11 or more | `make switches` (`build/run/switches_table`), `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
 | planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run of b199521 and the CI run of 2b1560a; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
-| area | drawn first integrator 48114 um2 from LVS. The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | CI run of 2b1560a; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
+| area | drawn first integrator 48361 um2 from LVS (48114 um2 before its phases were kept from its signal nets). The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | CI runs of e7b6fc3 (the drawn core) and 2b1560a; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
 
 ### Run table
 
@@ -209,13 +209,19 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of 7a6f576) | every corner | | 2131 s of wall time, 255 user and 1.1 system CPU minutes, SIGNOFF PASS |
 | drawn core's sign-off (CI run of 7a6f576) | every corner | | 227 s of wall time, 403 s user and 3 s system CPU, SIGNOFF PASS |
 | whole CI (CI run of 7a6f576, 8 cores of a faster machine) | all | | 2166 s of wall time (36.1 minutes), exit status 0; 262.5 user and 1.2 system CPU minutes in the steps it waited for, of them 27 s in `make test` |
-| a frame at 0.2 ns with KLU, first attempt, niced (CI run of 5544af3, the final run: 13 frame-length runs, the short benches and two control frames sharing the 8 cores of the machine of the CI run of 7a6f576) | tt, ss_cold | 17.4 us | 16.7 to 17.0 min at tt and 17.2 to 17.7 min at ss_cold; the ff_hot conversion and wake frames 19.2 and 20.9 min over both attempts |
+| a frame at 0.2 ns with KLU, first attempt, niced (CI run of 5544af3: 13 frame-length runs, the short benches and two control frames sharing the 8 cores of the machine of the CI run of 7a6f576) | tt, ss_cold | 17.4 us | 16.7 to 17.0 min at tt and 17.2 to 17.7 min at ss_cold; the ff_hot conversion and wake frames 19.2 and 20.9 min over both attempts |
 | 0.1 ns control frames, run from the decks of the CI run of 3d986ec at niceness 10 beside the CI run of 5544af3 (`/work/ctl2`, outside the repository) | tt, ss_cold | 17.4 us | 24.3 min for the +0.3 V reset-level frame at tt and 24.2 min for the -0.3 V conversion at ss_cold, so the run's 0.2 ns frames took 0.69 (16.7 min) and 0.71 (17.2 min) of the control; decoded +1.6906 and -297.8406 mV, against +1.8505 and -297.8958 mV at 0.2 ns |
 | slice sign-off (CI run of 5544af3) | every corner | | 2565 s of wall time, 277 user and 1.1 system CPU minutes, SIGNOFF PASS |
-| whole CI (CI run of 5544af3, the final run) | all | | 2598 s of wall time (43.3 minutes) with the two control frames beside it, exit status 0; 283.8 user and 1.2 system CPU minutes in the steps it waited for |
+| whole CI (CI run of 5544af3) | all | | 2598 s of wall time (43.3 minutes) with the two control frames beside it, exit status 0; 283.8 user and 1.2 system CPU minutes in the steps it waited for |
 | whole CI (CI run of 3d986ec, the same machine as the CI run of 7a6f576) | all | | 2132 s of wall time (35.5 minutes), exit status 0; 260.0 user and 1.1 system CPU minutes in the steps it waited for; slice sign-off 2104 s and 254 user CPU minutes, drawn core's 211 s and 371 s user CPU |
 | the 13 frame-length runs of the chopper turned over in the gap before phi1 (`/work/wt/K`, `build/q_*`, as for the row below) | tt | 17.4 us | 16.3 to 16.6 CPU minutes a frame at tt that ran through; three of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
 | the 13 frame-length runs of the chopper-latch change (`/work/wt/J`, `build/q_*`, one bench at one corner a run, all at once on the 8 cores of this round's machine) | tt | 17.4 us | 14.7 to 15.0 CPU minutes a frame at tt that ran through, about 0.42 of a frame's CPU in the CI run of 2b1560a on another machine; six of the 13 stopped (`doc/notes/integ1-offset-phase1-edge.rst`) |
+| charge audits at tt and 0 V, 112 clocks, 0.1 ns (`make audit` in work trees outside the repository, `doc/notes/integ1-layout-phase-coupling.rst`) | tt | 7.6 us | about 11 minutes of wall time each with up to eight runs sharing the 8 cores |
+| whole frames on the new wiring, 0.2 ns ladder, run one bench at one corner a run (`/work/wt/X`, `build/fr`), and 0.1 ns control frames beside them (`/work/ctl3`) | tt, ss_cold | 17.4 us | 0.2 ns: 20.7 min at tt (+0.3 V common) and 20.55 min at ss_cold (-0.3 V); 0.1 ns: 28.5 and 27.4 min, 528585 and 532387 Newton iterations against 366617 and 376296 |
+| a frame's first attempt at 0.2 ns (CI run of e7b6fc3, 13 frame-length runs and the short benches sharing 8 cores, a 0.1 ns control frame beside them for the first half hour) | tt, ss_cold | 17.4 us | 20.8 to 22.0 min at tt, 21.2 to 21.9 min at ss_cold; four of the 13 runs stopped on the first rung, 7 reruns in all |
+| slice sign-off (CI run of e7b6fc3) | every corner | | 3833 s of wall time, 391 user and 1.6 system CPU minutes; the ff_hot wake frame's rerun after its stop at 17.47 us set its length |
+| drawn core's sign-off (CI run of e7b6fc3) | every corner | | 272 s of wall time, 470 s user and 3 s system CPU, beside the slice's |
+| whole CI (CI run of e7b6fc3, 8 cores) | all | | 3867 s of wall time (64.4 minutes); 400 user and 1.7 system CPU minutes, of them 26 s in `make test` |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
@@ -228,7 +234,11 @@ times its 200 CPU minutes (pending row `frame-cpu`), so the sign-off fits CI's 1
 d02232b four late stops pushed second and third attempts past the frame benches' 110 minutes. On
 the faster machine of the CI run of 7a6f576 the same frames took 15.1 to 18.6 CPU minutes and the
 slice's sign-off 255 CPU minutes, still over the budgets of 12 and 200, and the whole CI 36.1
-minutes; the budgets are held on the slower machine.
+minutes; the budgets are held on the slower machine. In the CI run of e7b6fc3 on that machine,
+which ran slower that day (a 0.1 ns frame took 28.5 CPU minutes against 19.9 the day before), a
+frame's first attempt took 20.8 to 22.0 CPU minutes, four frame-length runs needed 7 reruns, the
+slice's sign-off took 391 CPU minutes and the whole CI 64.4 minutes; the ff_hot wake frame, whose
+first attempt stopped at 17.47 us, ended last, about 62 minutes into the sign-off.
 
 ## Running it
 
