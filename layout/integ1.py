@@ -208,7 +208,8 @@ PIN = {"Metal3": (30, 2), "Metal4": (50, 2)}
 TEXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
 
 # Wiring dimensions in um
-# KEEP is the least distance between the centres of a quiet spine and a phase spine.
+# KEEP is the least distance between the centres of a quiet spine and a phase spine, and the
+# least gap between the spans of a quiet track and a phase track on neighbouring lines.
 STUB = 0.22
 TRACK = 0.22
 SPINE = 0.30
@@ -651,7 +652,7 @@ def apart(a, b):
 def pack(segments):
     """Left-edge packing of (net, x0, x1) into lines; returns net -> line index.
 
-    A quiet net and a switch phase never take neighbouring lines where their spans overlap.
+    A quiet net and a switch phase never take neighbouring lines where their spans come within KEEP.
     """
     lines, held, where = [], [], {}
     segments = [s for s in segments if s[0] in SUPPLIES] + [s for s in segments if s[0] not in SUPPLIES]

@@ -99,7 +99,7 @@ The wiring put these phases beside one side of a differential pair only. In the 
 
 ``layout/integ1.py`` gave each net's Metal4 spine the free column nearest its terminals' centre
 and packed the Metal3 tracks of each channel from the left, with no regard to which nets end up
-side by side. C2B's spine ran 0.78 um from OUTP's over 16 channels. An edge coupled into one side
+side by side. C2B's spine ran 0.78 um from OUTP's along its whole length. An edge coupled into one side
 only is a charge of one sign at every clock, which the premodulator does not cancel. Why moving
 the chopper's turn-over changed how much of it reached the summing nodes was not split further.
 
@@ -198,8 +198,9 @@ frame, whose first attempt stopped at 17.47 us, made the slice's sign-off 3833 s
 0.1 ns control frames, run by hand from the decks of ``build/fr`` beside the other runs
 (``/work/ctl3``), decoded +0.78 mV for VF = VS = +0.3 V at tt (0.2 ns: +0.73 mV) and -299.56 mV for
 the -0.3 V conversion at ss_cold (0.2 ns: -299.47 mV). On the earlier wiring the same frames moved
-by +0.16 and -0.06 mV between the two steps; now by -0.04 and +0.09 mV. The drawn core's offset
-had carried most of the step dependence, as the audits above show: at tt and 0 V the drawn core
-audited at +0.99, +1.51 and +1.10 mV with 0.08, 0.1 and 0.2 ns on the earlier wiring (the last
-in "Offset from the phase-1 loads switching with P1"), and the schematic core at -0.05 mV with the
-chopper running (0.1 ns) and +0.02 mV with it held still (0.125 ns).
+by +0.16 and -0.06 mV between the two steps; now by -0.04 and +0.09 mV. On the earlier wiring the
+drawn core's audit at tt and 0 V moved with the step (+0.99, +1.51 and +1.10 mV at 0.08, 0.1 and
+0.2 ns, the last in "Offset from the phase-1 loads switching with P1"), while the schematic core
+read -0.05 mV (0.1 ns, chopper running) and +0.02 mV (0.125 ns, chopper held still). So the
+frames' step dependence probably came with the offset; the new wiring was not audited at other
+steps.

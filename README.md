@@ -50,7 +50,9 @@ Each figure names the run that made it. "CI run of e7b6fc3" is the final run: `b
 fresh clone of commit e7b6fc3 (shared/ beside it without write bits, an empty HOME, CI=true) on
 an 8-core machine (AMD EPYC). Both configurations ended SIGNOFF PASS, the slice with 26 of 26 spec
 items and every planted fault caught, in 3867 s (64.4 minutes) and 400 CPU minutes; the commits
-after it change only docs and `signoff/pending`. The tables below give its figures. Its frames
+after it change only docs, comments and `signoff/pending`. The tables below give its figures.
+The same on a fresh clone of f23eaaa, the commit that added them, ended the same way with the same
+sign-off table in 3686 s (61.4 minutes) and 383 CPU minutes, with no other run beside it. Its frames
 step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the tables and notes
 name: "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's earlier
 wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of
@@ -222,6 +224,8 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of e7b6fc3) | every corner | | 3833 s of wall time, 391 user and 1.6 system CPU minutes; the ff_hot wake frame's rerun after its stop at 17.47 us set its length |
 | drawn core's sign-off (CI run of e7b6fc3) | every corner | | 272 s of wall time, 470 s user and 3 s system CPU, beside the slice's |
 | whole CI (CI run of e7b6fc3, 8 cores) | all | | 3867 s of wall time (64.4 minutes); 400 user and 1.7 system CPU minutes, of them 26 s in `make test` |
+| slice sign-off (CI run of f23eaaa, nothing else running) | every corner | | 3659 s of wall time, 375 user and 1.4 system CPU minutes; the same frames, stops and decoded values as the CI run of e7b6fc3, the ff_hot wake frame again last |
+| whole CI (CI run of f23eaaa, 8 cores) | all | | 3686 s of wall time (61.4 minutes), exit status 0; 382 user and 1.5 system CPU minutes, of them 23 s in `make test` |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
