@@ -144,13 +144,14 @@ Results
 "CI run of e7b6fc3" is the complete ``bash .ci/run`` on a fresh clone of commit e7b6fc3, which
 ended SIGNOFF PASS for the slice and the drawn first integrator in 64.4 minutes on 8 cores. Its
 slice rows ran on the drawn first integrator's merged extraction with every other block as its
-schematic, and its frames stepped at most 0.2 ns, which moved decoded values by -0.04 mV at tt and
-+0.09 mV at ss_cold against 0.1 ns (``doc/notes/integ1-layout-phase-coupling.rst``). The model bench takes OTA1's and OTA2's
-DC gain and output limits from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB
-and 0.95 V at tt) and the comparator's offset from its staircase bench, runs a +0.3 V transistor
-frame on the extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise
-figures are estimates from .noise, because ngspice has no periodic noise analysis. Errors are
-signed: decoded minus applied VF - VS.
+schematic, and its frames stepped at most 0.2 ns, which moved the decoded values against 0.1 ns
+frames by no more than 0.1 mV (-0.04 mV at tt, +0.09 mV at ss_cold)
+(``doc/notes/integ1-layout-phase-coupling.rst``). The model bench takes OTA1's and OTA2's DC gain
+and output limits from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V
+at tt) and the comparator's offset from its staircase bench, runs a +0.3 V transistor frame on the
+extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are
+estimates from .noise, because ngspice has no periodic noise analysis. Errors are signed: decoded
+minus applied VF - VS.
 
 .. list-table::
    :header-rows: 1

@@ -97,11 +97,11 @@ The wiring put these phases beside one side of a differential pair only. In the 
      - 0.03 fF to OTA1's cascode source cp
      - 3.04 fF to cm
 
-``layout/integ1.py`` gave each net's Metal4 spine the free column nearest its terminals' centre
-and packed the Metal3 tracks of each channel from the left, with no regard to which nets end up
-side by side. C2B's spine ran 0.78 um from OUTP's along its whole length. An edge coupled into one side
-only is a charge of one sign at every clock, which the premodulator does not cancel. Why moving
-the chopper's turn-over changed how much of it reached the summing nodes was not split further.
+``layout/integ1.py`` gave each net's Metal4 spine the free column nearest its terminals' centre and
+packed the Metal3 tracks of each channel from the left, with no regard to which nets end up side by
+side. C2B's spine ran 0.78 um from OUTP's along its whole length. An edge coupled into one side
+only is a charge of one sign at every clock, which the premodulator does not cancel. Why moving the
+chopper's turn-over changed how much of it reached the summing nodes was not split further.
 
 Fix
 ---

@@ -146,8 +146,8 @@ On the earlier wiring a frame at 0.2 ns cost 0.71 of one at 0.1 ns at tt and 0.6
 side by side on one machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold
 against it (at 0.08 ns the same tt frame decoded 0.24 mV away from 0.1 ns, `build/exp`). With the
 phases kept from the signal nets, 0.2 ns took 0.73 (tt) and 0.75 (ss_cold) of 0.1 ns control
-frames run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by
--0.04 and +0.09 mV, within the 0.1 mV that a change of step control may move them. But four of
+frames run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by only
+0.04 mV (tt, lower) and 0.09 mV (ss_cold, higher), within the 0.1 mV that a change of step control may move them. But four of
 the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns rung, more than the 0.1 ns
 control's three of 14, and the ss_cold wake frame ran through only on the fourth rung (`frame-step`
 in `signoff/pending`). The sign-off uses it anyway, because at 0.1 ns
