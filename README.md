@@ -224,6 +224,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | slice sign-off (CI run of e7b6fc3) | every corner | | 3833 s of wall time, 391 user and 1.6 system CPU minutes; the ff_hot wake frame's rerun after its stop at 17.47 us set its length |
 | drawn core's sign-off (CI run of e7b6fc3) | every corner | | 272 s of wall time, 470 s user and 3 s system CPU, beside the slice's |
 | whole CI (CI run of e7b6fc3, 8 cores) | all | | 3867 s of wall time (64.4 minutes); 400 user and 1.7 system CPU minutes, of them 26 s in `make test` |
+| a frame's first attempt at 0.2 ns (CI run of f23eaaa, the final complete run, nothing else running) | tt, ss_cold | 17.4 us | 20.0 to 20.8 min at tt, 20.5 and 21.0 min at ss_cold; the +0.3 V common frame at tt (20.0 min) took 0.70, and the -0.3 V conversion at ss_cold (20.5 min) 0.75, of the 0.1 ns control frames of the same decks (28.5 and 27.4 min, run by hand on this machine beside the runs of `/work/wt/X` and of the CI run of e7b6fc3, not in this run) |
 | slice sign-off (CI run of f23eaaa, nothing else running) | every corner | | 3659 s of wall time, 375 user and 1.4 system CPU minutes; the same frames, stops and decoded values as the CI run of e7b6fc3, the ff_hot wake frame again last |
 | whole CI (CI run of f23eaaa, 8 cores) | all | | 3686 s of wall time (61.4 minutes), exit status 0; 382 user and 1.5 system CPU minutes, of them 23 s in `make test` |
 
