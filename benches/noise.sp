@@ -141,6 +141,11 @@ setplot previous
 set filetype=ascii
 write noise.raw
 
+* the same sources at the summing nodes, where a transfer takes its charge
+noise v(s1p, s1n) vrefp dec 20 1 10G 1
+setplot previous
+write noise_sum.raw
+
 * transimpedance from a summing-node current to V1
 alter vrefp acmag = 0
 alter izsum acmag = 1

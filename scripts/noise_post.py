@@ -25,11 +25,19 @@ GAP = 8
 P_CLOCKS = 148
 # Above this the weighting is replaced by its mean, the sum of squared weights
 F_FINE = 150e6
+# Below this OTA1's noise is read at the summing nodes, whose voltage sets the charge that a
+# transfer takes. Below about 1 kHz the operating-point holds and the off switches' leakage raise
+# V1's noise gain above the transfer's, so V1 would overstate the low band.
+F_SPLIT = 1e5
 FINE_POINTS = 30000
 
 # Device groups by instance path
 # The merged extraction names OTA1's devices xota1_<device> inside the core.
-CHOPPED = re.compile(r"xinteg1\.xota1[._]")
+OTA1 = re.compile(r"xinteg1\.xota1[._]")
+# OTA1's devices that its chopper reaches: the input pair, the sinks, the PMOS tops and the
+# chopper switches. The rest of OTA1, its cascodes, gain boosters and bias, enters every
+# transfer with the same sign and goes through the plain weights.
+CHOPPED = re.compile(r"xinteg1\.xota1[._](xmip|xmin|xmsp|xmsm|xmtp|xmtm|xch[ift]\d)\.")
 # Switches that are off in phi2 and reach the summing nodes, the reset switches directly and the
 # top-plate switches through the phi2 switch. Every noise part of theirs is a current there.
 SUMMING_SWITCHES = re.compile(r"xinteg1\.x(ri|t1)[pn]\.")
@@ -123,12 +131,13 @@ def device_totals(names):
 
 
 def group_spectra(names, data):
-    """Split the output noise into OTA1, summing-node current and other sources."""
+    """Split the output noise into OTA1 inside and outside its chopper, summing-node current
+    and other sources."""
     if "onoise_spectrum" not in names:
         raise NoiseError("the spectrum has no onoise_spectrum vector")
     total = data[:, names.index("onoise_spectrum")]
     frequency = data[:, 0]
-    power = {key: np.zeros_like(frequency) for key in ("chopped", "current", "plain")}
+    power = {key: np.zeros_like(frequency) for key in ("chopped", "unchopped", "current", "plain")}
     totals = device_totals(names)
     if not totals:
         raise NoiseError("the spectrum holds no per-device vector")
@@ -144,11 +153,16 @@ def group_spectra(names, data):
         current = sum((data[:, part] ** 2 for part in parts if names[part][len(name):] in CURRENT_PARTS),
                       np.zeros_like(frequency))
         power["current"] += current
-        key = "chopped" if CHOPPED.search(device) else "plain"
+        if CHOPPED.search(device):
+            key = "chopped"
+        elif OTA1.search(device):
+            key = "unchopped"
+        else:
+            key = "plain"
         power[key] += np.maximum(whole - current, 0.0)
 
     # The groups must add up to the total, or a device was missed or counted twice
-    summed = power["chopped"] + power["current"] + power["plain"]
+    summed = sum(power.values())
     mismatch = float(np.max(np.abs(summed - total ** 2) / np.maximum(total ** 2, 1e-300)))
     if mismatch > 0.02:
         raise NoiseError(f"per-device noise differs from the total by {mismatch:.1%}")
@@ -234,9 +248,11 @@ def estimate(frequency, groups, transimpedance, temperature, cs=CS):
     signs = chopper_signs(times)
     result = {}
 
-    # OTA1 through the chopped weights
+    # OTA1 through the chopped weights where its chopper reaches, through the plain ones elsewhere
     density = (groups["chopped"] * referral) ** 2
     result["ota1"] = sum(integrate_shaped(frequency, density, weighting, signs * weights))
+    density = (groups["unchopped"] * referral) ** 2
+    result["ota1_unchopped"] = sum(integrate_shaped(frequency, density, weighting, weights))
 
     # Other voltage sources through the plain weights
     density = (groups["plain"] * referral) ** 2
@@ -251,6 +267,22 @@ def estimate(frequency, groups, transimpedance, temperature, cs=CS):
 
     # Sampling noise of every phi1, differential
     result["sampling"] = 2 * BOLTZMANN * temperature / cs * float(np.sum(weights ** 2))
+    return result
+
+
+def take_low_band(frequency, groups, summing, cs=CS):
+    """Replace OTA1's groups below F_SPLIT by their summing-node spectra, in V1's terms.
+
+    A transfer takes Cs (Vbottom - Vsum) from Cs; the charge that Vsum leaves on Ci and the
+    parasitic returns in the next transfer, so a slow Vsum is an input error of Vsum itself.
+    Dividing by the referral puts it in V1's terms, where estimate() multiplies it back.
+    """
+    ci = CI * cs / CS
+    referral = ci * (cs + CP) / (cs * (cs + ci + CP))
+    low = np.asarray(frequency) < F_SPLIT
+    result = dict(groups)
+    for key in ("chopped", "unchopped"):
+        result[key] = np.where(low, summing[key] / referral, groups[key])
     return result
 
 
@@ -280,12 +312,18 @@ def main():
         raise NoiseError("SIGNOFF_TEMP is not set")
     temperature = float(temperature_text) + 273.15
 
-    # Read the spectra
+    # Read the spectra at V1 and at the summing nodes
     names, data = read_raw(os.path.join(directory, "noise.raw"))
     frequency, groups = group_spectra(names, data)
     print(f"read {len(frequency)} points from {frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz")
+    names, data = read_raw(os.path.join(directory, "noise_sum.raw"))
+    summing_frequency, summing = group_spectra(names, data)
+    if not np.allclose(summing_frequency, frequency, rtol=1e-6):
+        raise NoiseError("the summing-node spectrum's frequencies differ from V1's")
     transimpedance, cs = read_transimpedance(os.path.join(directory, "transimpedance.txt"), frequency)
     print(f"sampling_cap_pf = {cs * 1e12:.4f}")
+
+    groups = take_low_band(frequency, groups, summing, cs)
 
     # Weight each group
     terms = estimate(frequency, groups, transimpedance, temperature, cs)

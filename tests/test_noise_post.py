@@ -15,9 +15,10 @@ REFERRAL = noise_post.CI * (noise_post.CS + noise_post.CP) / (noise_post.CS * (n
 FREQUENCY = np.logspace(0, 10, 401)
 
 
-def groups(chopped=0.0, plain=0.0, current=0.0):
+def groups(chopped=0.0, plain=0.0, current=0.0, unchopped=0.0):
     shape = np.ones_like(FREQUENCY)
-    return {"chopped": chopped * shape, "plain": plain * shape, "current": current * shape}
+    return {"chopped": chopped * shape, "plain": plain * shape, "current": current * shape,
+            "unchopped": unchopped * shape}
 
 
 def write_raw(path, names, columns):
@@ -63,14 +64,29 @@ def test_white_density_same_through_chopped_weights():
 def test_flicker_density_gives_chopped_ratio():
     print("checking a 1/f density below 1 kHz through the chopped and plain weights")
     density = np.where(FREQUENCY < 1e3, 1e-6 / np.sqrt(FREQUENCY), 1e-15)
-    shape = {"chopped": density, "plain": density, "current": np.zeros_like(FREQUENCY)}
+    shape = {"chopped": density, "plain": density, "current": np.zeros_like(FREQUENCY),
+             "unchopped": density}
     terms = noise_post.estimate(FREQUENCY, shape, np.full_like(FREQUENCY, 1e9), 300.0)
     times, weights = noise_post.transfer_weights()
     band = np.trapezoid(np.where(FREQUENCY < 1e3, (density * REFERRAL) ** 2, 0.0), FREQUENCY)
     assert terms["other"] == pytest.approx(band * weights.sum() ** 2, rel=0.05)
+    # OTA1's devices outside its chopper keep the plain weights
+    assert terms["ota1_unchopped"] == pytest.approx(terms["other"], rel=1e-9)
     ratio = (5402 / 435120) ** 2 / weights.sum() ** 2
     assert terms["ota1"] / terms["other"] == pytest.approx(ratio, rel=0.1)
     assert terms["ota1"] < terms["other"] / 1e4
+
+
+def test_low_band_of_ota1_comes_from_the_summing_nodes():
+    print("checking that OTA1's low band is the summing-node voltage, the high band V1's")
+    at_v1 = groups(chopped=1e-6, unchopped=1e-6, plain=1e-6)
+    at_sum = groups(chopped=2e-9, unchopped=2e-9, plain=2e-9)
+    found = noise_post.take_low_band(FREQUENCY, at_v1, at_sum)
+    low = FREQUENCY < noise_post.F_SPLIT
+    for key in ("chopped", "unchopped"):
+        assert found[key][low] * REFERRAL == pytest.approx(np.full(low.sum(), 2e-9))
+        assert found[key][~low] == pytest.approx(at_v1[key][~low])
+    assert found["plain"] == pytest.approx(at_v1["plain"])
 
 
 def test_white_current_through_frame_charge():
@@ -137,19 +153,22 @@ def test_devices_are_grouped_by_path(tmp_path):
     switch = np.full(30, 12e-9)
     gate = np.full(30, 5e-9)
     switch_total = np.sqrt(switch ** 2 + gate ** 2)
-    total = np.sqrt(ota ** 2 + reset ** 2 + switch_total ** 2)
+    booster = np.full(30, 2e-9)
+    total = np.sqrt(ota ** 2 + booster ** 2 + reset ** 2 + switch_total ** 2)
     names = ["frequency", "inoise_spectrum",
              "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos", "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos_flicker",
+             "onoise_n.xinteg1.xota1_xmbap.nsg13_lv_pmos", "onoise_n.xinteg1.xota1_xmbap.nsg13_lv_pmos_flicker",
              "onoise_n.xinteg1.xrip.nsg13_lv_nmos", "onoise_n.xinteg1.xrip.nsg13_lv_nmos_idid",
              "onoise_n.xinteg1.xt2p.nsg13_lv_nmos", "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_idid",
              "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_igs",
              "onoise_n.x1.xr1.nr1_body thermal noise", "onoise_spectrum"]
-    columns = [frequency, total, ota, ota, reset, reset, switch_total, switch, gate, switch, total]
+    columns = [frequency, total, ota, ota, booster, booster, reset, reset, switch_total, switch, gate, switch, total]
     path = tmp_path / "noise.raw"
     write_raw(str(path), names, columns)
     read_names, data = noise_post.read_raw(str(path))
     _, found = noise_post.group_spectra(read_names, data)
     assert found["chopped"] == pytest.approx(ota)
+    assert found["unchopped"] == pytest.approx(booster)
     assert found["current"] == pytest.approx(np.sqrt(reset ** 2 + gate ** 2))
     assert found["plain"] == pytest.approx(switch)
 
