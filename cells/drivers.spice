@@ -112,7 +112,7 @@ xoc2 VDDD VSSD C2B C2 drivers_inv wn=2u wp=5u
 * The sequencer toggles CHOP just after the rising CLK edge, before P1 rises, so the latch
 * turns the OTA1 choppers over at the start of phi1, when no charge is transferred.
 xlch VDDD VSSD CHOP C1 C1B CHL drivers_latch
-xgch VDDD VSSD CHL CHB drivers_inv wn=4u wp=10u  $ 250 fF of chopper gates
+xgch VDDD VSSD CHL CHB drivers_inv wn=4u wp=10u  $ drives the gates of OTA1's four choppers
 xoch VDDD VSSD CHB CH drivers_inv wn=4u wp=10u
 
 * comparator clock, rising at the fall of P1

@@ -58,27 +58,42 @@ xcht2 tm CH qm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 xcht3 tp CHB qm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 xcht4 tm CHB qp VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 
-* booster for the OUTP cascode
+* booster that holds fold node xp
+* Each booster senses a fold node on the pair side of the fold chopper and drives, through the
+* booster chopper, the cascode that the fold node feeds. Its offset and flicker noise then move
+* one fold node in both chopper states, so the chopper reaches them like the sinks'.
 xmbtp bsp vbp VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8 $ 16 uA, twice the first cut for the larger cascode gates
-xmbap fap cp bsp VDDA sg13_lv_pmos w=8u l=0.3u ng=2 $ gm for about 200 MHz on the cascode gate
+xmbap fap xp bsp VDDA sg13_lv_pmos w=8u l=0.3u ng=2 $ gm for about 200 MHz on the cascode gate
 xmbbp fbp vrefx bsp VDDA sg13_lv_pmos w=8u l=0.3u ng=2
 xmbnap fap IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2 $ 16 uA
 xmbnbp fbp IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
-xmbcap gbp vcb fap VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbcap bop vcb fap VSSA sg13_lv_nmos w=8u l=0.3u ng=2
 xmbcbp dbp vcb fbp VSSA sg13_lv_nmos w=8u l=0.3u ng=2
-xmbpap gbp dbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 $ 8 uA
+xmbpap bop dbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 $ 8 uA
 xmbpbp dbp dbp VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 
-* booster for the OUTN cascode
+* booster that holds fold node xm
 xmbtm bsm vbp VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=8
-xmbam fam cm bsm VDDA sg13_lv_pmos w=8u l=0.3u ng=2
+xmbam fam xm bsm VDDA sg13_lv_pmos w=8u l=0.3u ng=2
 xmbbm fbm vrefx bsm VDDA sg13_lv_pmos w=8u l=0.3u ng=2
 xmbnam fam IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
 xmbnbm fbm IBIAS foot VSSA sg13_lv_nmos w=8u l=0.5u ng=2
-xmbcam gbm vcb fam VSSA sg13_lv_nmos w=8u l=0.3u ng=2
+xmbcam bom vcb fam VSSA sg13_lv_nmos w=8u l=0.3u ng=2
 xmbcbm dbm vcb fbm VSSA sg13_lv_nmos w=8u l=0.3u ng=2
-xmbpam gbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
+xmbpam bom dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 xmbpbm dbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
+
+* booster chopper, booster outputs against the cascode gates, straight while CHB is high
+* The gates sit mid-rail and carry no DC current. Each switch is a transmission gate, because at
+* ss_cold a gate sits near 0.59 V under a 1.08 V supply, where the NMOS alone gives 130 kohm.
+xchbn1 bop CHB gbp VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ takes the low gate levels of ff_hot
+xchbp1 bop CH gbp VDDA sg13_lv_pmos w=40u l=0.13u ng=8 $ 2.3 kohm with the NMOS at ss_cold, where the gates sit at 0.59 V
+xchbn2 bom CHB gbm VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchbp2 bom CH gbm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xchbn3 bop CH gbm VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchbp3 bop CHB gbm VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xchbn4 bom CH gbp VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xchbp4 bom CHB gbp VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 
 * output branches off in reset
 * Reset ties the outputs to VCMO, so any common-mode current left in the branches would

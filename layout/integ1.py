@@ -39,22 +39,22 @@ xota1.xmpcm   pmos  OUTN      o.vcasp   o.qm      290   0.5   50  2
 xota1.xmtp    pmos  o.tp      o.vbp     VDDA      440   1     44  2
 xota1.xmtm    pmos  o.tm      o.vbp     VDDA      440   1     44  2
 xota1.xmbtp   pmos  o.bsp     o.vbp     VDDA      32    0.5   8   1
-xota1.xmbap   pmos  o.fap     o.cp      o.bsp     8     0.3   2   1
+xota1.xmbap   pmos  o.fap     o.xp      o.bsp     8     0.3   2   1
 xota1.xmbbp   pmos  o.fbp     o.vrefx   o.bsp     8     0.3   2   1
 xota1.xmbnap  nmos  o.fap     IBIAS     o.foot    8     0.5   2   1
 xota1.xmbnbp  nmos  o.fbp     IBIAS     o.foot    8     0.5   2   1
-xota1.xmbcap  nmos  o.gbp     o.vcb     o.fap     8     0.3   2   1
+xota1.xmbcap  nmos  o.bop     o.vcb     o.fap     8     0.3   2   1
 xota1.xmbcbp  nmos  o.dbp     o.vcb     o.fbp     8     0.3   2   1
-xota1.xmbpap  pmos  o.gbp     o.dbp     VDDA      16    0.5   4   1
+xota1.xmbpap  pmos  o.bop     o.dbp     VDDA      16    0.5   4   1
 xota1.xmbpbp  pmos  o.dbp     o.dbp     VDDA      16    0.5   4   1
 xota1.xmbtm   pmos  o.bsm     o.vbp     VDDA      32    0.5   8   1
-xota1.xmbam   pmos  o.fam     o.cm      o.bsm     8     0.3   2   1
+xota1.xmbam   pmos  o.fam     o.xm      o.bsm     8     0.3   2   1
 xota1.xmbbm   pmos  o.fbm     o.vrefx   o.bsm     8     0.3   2   1
 xota1.xmbnam  nmos  o.fam     IBIAS     o.foot    8     0.5   2   1
 xota1.xmbnbm  nmos  o.fbm     IBIAS     o.foot    8     0.5   2   1
-xota1.xmbcam  nmos  o.gbm     o.vcb     o.fam     8     0.3   2   1
+xota1.xmbcam  nmos  o.bom     o.vcb     o.fam     8     0.3   2   1
 xota1.xmbcbm  nmos  o.dbm     o.vcb     o.fbm     8     0.3   2   1
-xota1.xmbpam  pmos  o.gbm     o.dbm     VDDA      16    0.5   4   1
+xota1.xmbpam  pmos  o.bom     o.dbm     VDDA      16    0.5   4   1
 xota1.xmbpbm  pmos  o.dbm     o.dbm     VDDA      16    0.5   4   1
 xota1.xsrq1   nmos  o.qp      R1        VSSA      4     0.13  1   1
 xota1.xsrq2   nmos  o.qm      R1        VSSA      4     0.13  1   1
@@ -77,6 +77,14 @@ xota1.xcht1   pmos  o.tp      CH        o.qp      40    0.13  8   1
 xota1.xcht2   pmos  o.tm      CH        o.qm      40    0.13  8   1
 xota1.xcht3   pmos  o.tp      CHB       o.qm      40    0.13  8   1
 xota1.xcht4   pmos  o.tm      CHB       o.qp      40    0.13  8   1
+xota1.xchbn1  nmos  o.bop     CHB       o.gbp     4     0.13  1   1
+xota1.xchbp1  pmos  o.bop     CH        o.gbp     40    0.13  8   1
+xota1.xchbn2  nmos  o.bom     CHB       o.gbm     4     0.13  1   1
+xota1.xchbp2  pmos  o.bom     CH        o.gbm     40    0.13  8   1
+xota1.xchbn3  nmos  o.bop     CH        o.gbm     4     0.13  1   1
+xota1.xchbp3  pmos  o.bop     CHB       o.gbm     40    0.13  8   1
+xota1.xchbn4  nmos  o.bom     CH        o.gbp     4     0.13  1   1
+xota1.xchbp4  pmos  o.bom     CHB       o.gbp     40    0.13  8   1
 xcmfb.xs1c    nmos  c.crc     C1        VNOM      1     0.13  1   1
 xcmfb.xs1pn   nmos  c.crpo    C1        VCMO      4     0.13  2   1
 xcmfb.xs1pp   pmos  c.crpo    C1B       VCMO      8     0.13  2   1
@@ -162,10 +170,12 @@ ROWS = [
               "xota1.xchf3", "xota1.xchi2", "xota1.xchi3"]),
     ("nmos", ["xota1.xmbcap", "xota1.xmbcbp", "xota1.xmcp:0", "xota1.xmcm:0", "xota1.xmcm:1",
               "xota1.xmcp:1", "xota1.xmbcbm", "xota1.xmbcam", "xota1.xsrc4", "xota1.xsrc5",
-              "xota1.xpd8", "xota1.xpd9", "xota1.xsrq1", "xota1.xsrq2"]),
+              "xota1.xpd8", "xota1.xpd9", "xota1.xsrq1", "xota1.xsrq2", "xota1.xchbn1",
+              "xota1.xchbn4", "xota1.xchbn2", "xota1.xchbn3"]),
     ("pmos", ["xota1.xmbap", "xota1.xmbbp", "xota1.xmpcp:0", "xota1.xmpcm:0", "xota1.xmpcm:1",
               "xota1.xmpcp:1", "xota1.xmbbm", "xota1.xmbam", "xota1.xmpcd", "xota1.xpd2"]),
-    ("pmos", ["xota1.xcht1", "xota1.xcht4", "xota1.xcht2", "xota1.xcht3"]),
+    ("pmos", ["xota1.xcht1", "xota1.xcht4", "xota1.xcht2", "xota1.xcht3", "xota1.xchbp1",
+              "xota1.xchbp4", "xota1.xchbp2", "xota1.xchbp3"]),
     ("pmos", ["xota1.xmtp:0", "xota1.xmtm:0", "xota1.xmtm:1", "xota1.xmtp:1", "xota1.xmbtp",
               "xota1.xmbtm", "xota1.xmbpap", "xota1.xmbpbp", "xota1.xmbpam", "xota1.xmbpbm"]),
     ("pmos", ["xota1.xmt:0", "xota1.xmip:0", "xota1.xmin:0", "xota1.xmin:1", "xota1.xmip:1",
@@ -193,7 +203,7 @@ SUPPLIES = ("VDDA", "VSSA")
 # does not cancel: C2B beside OUTP's spine put 11.8 fF on OUTP and 0.2 fF on OUTN.
 QUIET = {"SUMP", "SUMN", "GATEP", "GATEN", "OUTP", "OUTN", "TOPP", "TOPN", "BOTP", "BOTN",
          "REFP", "REFN", "o.gp", "o.gn", "o.xp", "o.xm", "o.cp", "o.cm", "o.qp", "o.qm", "o.tp",
-         "o.tm", "o.gbp", "o.gbm", "o.dbp", "o.dbm"}
+         "o.tm", "o.gbp", "o.gbm", "o.bop", "o.bom", "o.dbp", "o.dbm"}
 PHASES = {"T1", "T1B", "SF", "SFB", "SS", "SSB", "SZ", "SZB", "T2", "T2B", "DP", "DPB", "DN",
           "DNB", "R1", "R1B", "C1", "C1B", "C2", "C2B", "CH", "CHB"}
 

@@ -34,10 +34,11 @@ FINE_POINTS = 30000
 # Device groups by instance path
 # The merged extraction names OTA1's devices xota1_<device> inside the core.
 OTA1 = re.compile(r"xinteg1\.xota1[._]")
-# OTA1's devices that its chopper reaches: the input pair, the sinks, the PMOS tops and the
-# chopper switches. The rest of OTA1, its cascodes, gain boosters and bias, enters every
-# transfer with the same sign and goes through the plain weights.
-CHOPPED = re.compile(r"xinteg1\.xota1[._](xmip|xmin|xmsp|xmsm|xmtp|xmtm|xch[ift]\d)\.")
+# OTA1's devices that its chopper reaches: the input pair, the sinks, the PMOS tops, the gain
+# boosters, each of which holds one fold node, and the input, fold and top chopper switches. The
+# rest of OTA1, its cascodes, the booster chopper and the bias, enters every transfer with the
+# same sign and goes through the plain weights.
+CHOPPED = re.compile(r"xinteg1\.xota1[._](xmip|xmin|xmsp|xmsm|xmtp|xmtm|xmb[a-z]+|xch[ift]\d)\.")
 # Switches that are off in phi2 and reach the summing nodes, the reset switches directly and the
 # top-plate switches through the phi2 switch. Every noise part of theirs is a current there.
 SUMMING_SWITCHES = re.compile(r"xinteg1\.x(ri|t1)[pn]\.")

@@ -153,24 +153,38 @@ def test_devices_are_grouped_by_path(tmp_path):
     switch = np.full(30, 12e-9)
     gate = np.full(30, 5e-9)
     switch_total = np.sqrt(switch ** 2 + gate ** 2)
-    booster = np.full(30, 2e-9)
-    total = np.sqrt(ota ** 2 + booster ** 2 + reset ** 2 + switch_total ** 2)
+    cascode = np.full(30, 2e-9)
+    total = np.sqrt(ota ** 2 + cascode ** 2 + reset ** 2 + switch_total ** 2)
     names = ["frequency", "inoise_spectrum",
              "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos", "onoise_n.xinteg1.xota1.xmip.nsg13_lv_pmos_flicker",
-             "onoise_n.xinteg1.xota1_xmbap.nsg13_lv_pmos", "onoise_n.xinteg1.xota1_xmbap.nsg13_lv_pmos_flicker",
+             "onoise_n.xinteg1.xota1_xmcp.nsg13_lv_nmos", "onoise_n.xinteg1.xota1_xmcp.nsg13_lv_nmos_flicker",
              "onoise_n.xinteg1.xrip.nsg13_lv_nmos", "onoise_n.xinteg1.xrip.nsg13_lv_nmos_idid",
              "onoise_n.xinteg1.xt2p.nsg13_lv_nmos", "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_idid",
              "onoise_n.xinteg1.xt2p.nsg13_lv_nmos_igs",
              "onoise_n.x1.xr1.nr1_body thermal noise", "onoise_spectrum"]
-    columns = [frequency, total, ota, ota, booster, booster, reset, reset, switch_total, switch, gate, switch, total]
+    columns = [frequency, total, ota, ota, cascode, cascode, reset, reset, switch_total, switch, gate, switch, total]
     path = tmp_path / "noise.raw"
     write_raw(str(path), names, columns)
     read_names, data = noise_post.read_raw(str(path))
     _, found = noise_post.group_spectra(read_names, data)
     assert found["chopped"] == pytest.approx(ota)
-    assert found["unchopped"] == pytest.approx(booster)
+    assert found["unchopped"] == pytest.approx(cascode)
     assert found["current"] == pytest.approx(np.sqrt(reset ** 2 + gate ** 2))
     assert found["plain"] == pytest.approx(switch)
+
+
+def test_chopper_reach_by_device():
+    print("checking which of OTA1's devices the estimate counts inside its chopper")
+    inside = ["xmip", "xmin", "xmsp", "xmsm", "xmtp", "xmtm", "xmbap", "xmbpbm", "xmbtp", "xchi1", "xchf4",
+              "xcht2"]
+    outside = ["xmcp", "xmcm", "xmpcp", "xmpcm", "xmn0", "xmp1", "xrx", "xchbn1", "xchbp4"]
+    for device in inside:
+        for separator in "._":
+            assert noise_post.CHOPPED.search(f"n.xinteg1.xota1{separator}{device}.nsg13_lv_pmos")
+    for device in outside:
+        name = f"n.xinteg1.xota1_{device}.nsg13_lv_nmos"
+        assert not noise_post.CHOPPED.search(name)
+        assert noise_post.OTA1.search(name)
 
 
 def test_groups_that_miss_the_total_fail(tmp_path):
