@@ -327,3 +327,9 @@ then read the revised plan. The findings are numbered on from the tables above.
      - Each saving is stated as a ratio to the 0.1 ns control run on the same machine, and the
        budgets are held on the slower machine.
      - The README's run table and the CI time.
+   * - 31
+     - OTA1's gain boosters sensed the cascode side of its fold chopper, so their flicker noise
+       entered unchopped: 69 to 74 uVrms against 60.
+     - serious
+     - Each booster holds one fold node and reaches its cascode through a booster chopper.
+     - ``noise`` row.

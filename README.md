@@ -27,8 +27,8 @@ it and routes it, keeping the switch phases away from the integrator's signal ne
 `signoff/integ1.toml` signs it off on its extracted netlist. `make extraction` merges the
 extraction's fingers back into the schematic's devices (`scripts/merge_extraction.py`), and every
 slice bench loads that netlist in place of the core's schematic. OTA1 is chopped once a clock in phi1 at
-its input gates, fold nodes and PMOS cascode sources, from a chopper state that the sequencer
-clears in the reset of every frame. The sequencer and the decimator are synthesisable
+its input gates, fold nodes, PMOS cascode sources and gain-booster outputs, from a chopper state
+that the sequencer clears in the reset of every frame; each booster holds one fold node. The sequencer and the decimator are synthesisable
 SystemVerilog (`rtl/sequencer.sv`, `rtl/decimator.sv`, with `rtl/control.sv` as their common top).
 Yosys maps each to gates and flops, and `scripts/logic_netlist.py` writes them as XSPICE
 primitives (`benches/include/sequencer.spice` and `benches/include/decimator.spice`, generated and
@@ -124,9 +124,11 @@ of it was not traced.
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
 the first integrator held in its transfer phase, groups the sources by device and part, and
-carries OTA1's own devices through the chopped weights, currents at the summing nodes through the
-charge they leave on Ci over the frame, and the rest through the plain weights
-(`scripts/noise_post.py`). The bench reads the corner's Cs from a lone MIM capacitor of Cs's size
+carries the OTA1 devices that its chopper reaches (input pair, sinks, PMOS tops, gain boosters and
+chopper switches) through the chopped weights, currents at the summing nodes through the charge
+they leave on Ci over the frame, and the rest, OTA1's cascodes, booster chopper and bias included,
+through the plain weights (`scripts/noise_post.py`). Below 100 kHz it reads OTA1's noise at the
+summing nodes, whose voltage sets the charge that a transfer takes. The bench reads the corner's Cs from a lone MIM capacitor of Cs's size
 in its AC pass, and the estimate takes it for the sampling term and the referral. `doc/notes/` explains each design failure and each open row.
 
 ### Frame transients
