@@ -145,13 +145,14 @@ decoder (``python3 -m bitstream.decoder BITSFILE``) gives the same code and the 
 Results
 -------
 
-"CI run of e7b6fc3" is the complete ``bash .ci/run`` on a fresh clone of commit e7b6fc3, which
-ended SIGNOFF PASS for the slice and the drawn first integrator in 64.4 minutes on 8 cores. Its
+"CI run of 3c1cb1d" is the complete ``bash .ci/run`` on a fresh clone of commit 3c1cb1d, which
+ended SIGNOFF PASS for the slice and the drawn first integrator in 45.7 minutes on 8 cores. Its
 slice rows ran on the drawn first integrator's merged extraction with every other block as its
-schematic, and its frames stepped at most 0.2 ns, which moved the decoded values against 0.1 ns
-frames by no more than 0.1 mV (-0.04 mV at tt, +0.09 mV at ss_cold)
-(``doc/notes/integ1-layout-phase-coupling.rst``). The model bench takes OTA1's and OTA2's DC gain
-and output limits from clocked ramps of their schematics (73.86 dB and 0.85 V, 45.82 dB and 0.95 V
+schematic, and its frames stepped at most 0.2 ns. On the cells before the booster chopper
+(CI run of e7b6fc3) 0.2 ns moved the decoded values against 0.1 ns frames by no more than 0.1 mV
+(-0.04 mV at tt, +0.09 mV at ss_cold) (``doc/notes/integ1-layout-phase-coupling.rst``); no 0.1 ns
+frame ran on the present cells. The model bench takes OTA1's and OTA2's DC gain
+and output limits from clocked ramps of their schematics (73.97 dB and 0.85 V, 45.82 dB and 0.95 V
 at tt) and the comparator's offset from its staircase bench, runs a +0.3 V transistor frame on the
 extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are
 estimates from .noise, because ngspice has no periodic noise analysis. Errors are signed: decoded
@@ -169,116 +170,118 @@ minus applied VF - VS.
      - Run
    * - Gain error
      - 1 %
-     - 0.103 %
+     - 0.121 %
      - tt
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Offset (0 V input)
      - 5 mV
-     - +0.76 mV
+     - +0.48 mV
      - tt
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Reset level (VF = VS = ±0.3 V)
      - 2 mV
-     - +0.79 mV, +0.73 mV
+     - +0.52 mV, +0.46 mV
      - tt
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Conversion error at -0.3 V
      - 16 mV
-     - +1.03, +0.53, +0.70, +1.13 mV
+     - +0.82, -0.25, +0.75, +1.27 mV
      - tt, ss_cold, ss_hot, ff_hot
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Conversion 2 us after PD release, +0.3 V
      - 16 mV
-     - +0.42, +1.56, +0.52, +0.58 mV
+     - +0.10, +1.64, +0.38, -0.29 mV
      - tt, ss_cold, ss_hot, ff_hot
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Analog power
      - 1.5 mW
-     - 1.040 mW
+     - 1.039 mW
      - tt
      - extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Analog power-down current
      - 1 uA
-     - 0.496 uA
+     - 0.497 uA
      - ff_hot
      - schematic
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - OTA1 DC gain, 30 mismatch samples
      - 60 dB
-     - 68.31 dB lowest
+     - 68.38 dB lowest
      - ss_cold
      - schematic
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - OTA1 gain over 0.8 V peak to peak, 30 samples
      - 54 dB
-     - 66.50 dB lowest
+     - 66.63 dB lowest
      - ss_cold
      - schematic
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Input-referred noise at 85 C
      - 60 uVrms (stretch 40)
-     - 45.2 to 49.5 uVrms
+     - 43.2 to 47.5 uVrms from 1 Hz
      - every corner
      - extracted, estimate on each corner's Cs
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Phase margin, integrators 1 to 3
      - 60 deg
-     - 89.81, 93.73, 93.57 deg lowest
+     - 94.60, 93.73, 93.57 deg lowest
      - every corner
      - extracted (integrator 1)
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - CMFB phase margin, integrators 1 to 3
      - 45 deg
-     - 119.22, 100.30, 100.51 deg lowest
+     - 126.53, 100.30, 100.51 deg lowest
      - every corner
      - extracted (integrator 1)
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Bias start-up after PD release
      - 2 us
      - 0.106 us slowest
      - ss_hot
      - schematic
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Model against transistors, +0.3 V
      - 0.5 %
-     - 0.141 % (299.99 against 300.42 mV)
+     - 0.035 % (299.99 against 300.10 mV)
      - tt
      - model and extracted
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - INL over ±0.3 V (stretch)
      - 100 ppm
      - 28.19 ppm of the 1.2 V span
      - tt
      - model
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Logic bench failures, unknown outputs after reset
      - 0, 0
      - 0 of 125740 checks over 98 frames, 0
      - none
      - RTL in Icarus
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
    * - Routing violations, setup and hold slack
      - 0, 0 ns
      - 0 violations; setup 18.96 ns and hold 0.25 ns (slow), setup 19.70 ns and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), 33.59 and 0.33 ns (fast)
      - slow and fast Liberty, 5 % derate
      - OpenROAD flow
-     - CI run of e7b6fc3
+     - CI run of 3c1cb1d
 
-Every corner decodes 0.4 to 1.6 mV high, within the project's 2 mV goals. With the drawn core's
-earlier wiring it was 1.2 to 2.5 mV: the router had run switch phases beside one side of a
+Every corner decodes -0.29 to +1.64 mV off, within the project's 2 mV goals. Before OTA1's gain
+boosters came inside its chopper it was 0.4 to 1.6 mV high (CI run of e7b6fc3), and with the
+drawn core's earlier wiring 1.2 to 2.5 mV: the router had run switch phases beside one side of a
 differential pair only (C2B 11.8 fF to OUTP and 0.2 fF to OUTN), and an edge coupled into one side
 is a charge of one sign every clock, which the premodulator does not cancel. The schematic core
 audits at -0.05 mV. The layout script now keeps every phase 3 um from the integrator's signal nets
 (``doc/notes/integ1-layout-phase-coupling.rst``), which also took the gain error from 0.2225 % to
-0.103 %. In the earlier sign-off run of commit b199521 the conversion at ss_cold was 9.34 mV off,
+0.103 % (0.121 % now). In the earlier sign-off run of commit b199521 the conversion at ss_cold was 9.34 mV off,
 from the first two F transfers after the reset; the reset now cuts OTA1's PMOS cascodes at their
-sources. Noise meets its row at every corner but misses the 40 uVrms stretch row.
+sources. Noise meets its row at every corner, with OTA1's cascodes, booster chopper and bias
+counted outside its chopper (11.3 to 13.0 uVrms of it), but misses the 40 uVrms stretch row.
 
 Curves
 ------
@@ -313,7 +316,7 @@ Curves
 Area
 ----
 
-The drawn first integrator measures 158.7 um by 304.8 um (48361 um2). The rest of the slice is not
+The drawn first integrator measures 152.0 um by 328.9 um (50011 um2). The rest of the slice is not
 drawn. Its cap_cmim adds up to 12265 um2, 8800 um2 of it the bias decoupling, and twice that again
 for devices and wiring gives about 25000 um2, so the slice is estimated at about 73000 um2. The
 logic's standard cells take 51522 um2 in the OpenROAD flow (``build/run/flow``), placed at 34 %
@@ -325,10 +328,13 @@ Open items
 
 These rows are still on the pending list of the sign-off:
 
-- A transistor frame steps at most 0.2 ns and factors with KLU: 20.8 to 22.0 CPU minutes at tt in
-  the CI run of e7b6fc3, about 0.73 of a 0.1 ns frame, and about 35 on the slower 8-core machine.
-  That is far above the budget of 12 CPU minutes a frame at tt and 200 for the sign-off.
-- 0.2 ns moves the decoded values by at most 0.09 mV against 0.1 ns, but more frames stop on it
-  and go down the ladder than did at 0.1 ns (four of 13 in the CI run of e7b6fc3).
-- The noise estimate of 45.2 to 49.5 uVrms misses the 40 uVrms stretch row; OTA1 was not
-  redesigned for less noise.
+- A transistor frame steps at most 0.2 ns and factors with KLU: 16.5 CPU minutes at tt in the CI
+  run of 3c1cb1d, and about 35 on the slower 8-core machine; on the cells before the booster
+  chopper a 0.2 ns frame took about 0.73 of a 0.1 ns one. The sign-off took 321 CPU minutes. That
+  is above the budget of 12 CPU minutes a frame at tt and 200 for the sign-off.
+- On the cells before the booster chopper 0.2 ns moved the decoded values by at most 0.09 mV
+  against 0.1 ns, but more frames stop on it and go down the ladder than did at 0.1 ns (three of
+  14): four of 13 in the CI run of e7b6fc3 and six of 13 in the CI run of 3c1cb1d.
+- The noise estimate of 43.2 to 47.5 uVrms misses the 40 uVrms stretch row. OTA1's devices inside
+  its chopper give 35.0 to 38.3 uVrms of it, mostly white noise, and the sampling term 20.2 to
+  22.3 uVrms.

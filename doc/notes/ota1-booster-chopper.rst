@@ -40,8 +40,14 @@ devices, with the booster outputs among the quiet nets; the core grew from 48361
 Results
 -------
 
-Hand runs on the drawn core, 85 C: the noise estimate reads 43.2 uVrms at ss_hot, 45.1 at tt and
-47.5 at ff_hot. Of it, OTA1's devices outside the chopper (the cascodes, the booster chopper and
-the bias) give 11.3 to 13.0 uVrms. On the schematic core at ss_hot it went from 75.6 to 45.6 uVrms.
-OTA1's DC gain at ss_cold with mismatch (30 samples) reads 68.38 dB against 68.31 dB before, and
-integ1's phase margin on the schematic rose from 93.5 to 99.6 degrees at ss_cold.
+CI run of 3c1cb1d, on the drawn core: the noise estimate reads 43.2 uVrms at ss_hot, 45.1 at tt
+and 47.5 at ff_hot (85 C, from 1 Hz), of which OTA1's devices outside the chopper (the cascodes,
+the booster chopper and the bias) give 11.3 to 13.0 uVrms; it misses only the 40 uVrms stretch
+row. OTA1's DC gain at ss_cold over 30 mismatch samples reads 68.38 dB lowest (68.31 dB in the CI
+run of e7b6fc3), the drawn core's phase margin 94.77 degrees lowest (89.74), and every frame
+decodes -0.29 to +1.64 mV off (0.4 to 1.6 mV high), the offset at tt +0.48 mV (+0.76). On the
+schematic core at ss_hot, hand runs of the noise bench read 75.6 uVrms before the change and
+45.6 after it.
+
+Six of the 13 frame-length runs stopped on the 0.2 ns rung and ran through on the second (four of
+13 in the CI run of e7b6fc3); no 0.1 ns control frame has run on these cells.

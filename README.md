@@ -46,80 +46,84 @@ logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
-Each figure names the run that made it. "CI run of e7b6fc3" is the final run: `bash .ci/run` on a
-fresh clone of commit e7b6fc3 (shared/ beside it without write bits, an empty HOME, CI=true) on
-an 8-core machine (AMD EPYC). Both configurations ended SIGNOFF PASS, the slice with 26 of 26 spec
-items and every planted fault caught, in 3867 s (64.4 minutes) and 400 CPU minutes; the commits
-after it change only docs, comments and `signoff/pending`. The tables below give its figures.
-The same on a fresh clone of f23eaaa, the commit that added them, ended the same way with the same
-sign-off table in 3686 s (61.4 minutes) and 383 CPU minutes, with no other run beside it. Its frames
-step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the tables and notes
-name: "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's earlier
-wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of
-27433cf", the same on the commit before the frames' step and sharing changed, whose slice
-configuration did not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D,
-which ended SIGNOFF FAIL for the slice because four frame runs could not finish their reruns in
-time (that change was taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the
-cells of 2b1560a on the machine of the final run, which reproduced every figure of the CI run of
-2b1560a to the printed digit in 2166 s (36.1 minutes, 264 CPU minutes) and 2598 s (43.3 minutes,
-with two 0.1 ns control frames beside it).
+Each figure names the run that made it. "CI run of 3c1cb1d" is the final run: `bash .ci/run` on a
+fresh clone of commit 3c1cb1d (shared/ beside it without write bits, an empty HOME, CI=true) on an
+8-core machine, with nothing else running. Both configurations ended SIGNOFF PASS, the slice with 26
+of 26 spec items and every planted fault caught, in 2740 s (45.7 minutes) and 329 CPU minutes; the
+commits after it change only docs and `signoff/pending`. The tables below give its figures. Its
+frames step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the tables and
+notes name: "CI run of e7b6fc3", the same on the cells before OTA1's gain boosters came inside its
+chopper, which ended SIGNOFF PASS in 3867 s (64.4 minutes) and 400 CPU minutes on a day when the
+machine ran slower, and "CI run of f23eaaa", which repeated its sign-off table in 3686 s (61.4
+minutes); "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's earlier
+wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of 27433cf",
+the same on the commit before the frames' step and sharing changed, whose slice configuration did
+not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D, which ended SIGNOFF
+FAIL for the slice because four frame runs could not finish their reruns in time (that change was
+taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the cells of 2b1560a on the
+machine of the CI run of e7b6fc3, which reproduced every figure of the CI run of 2b1560a to the
+printed digit in 2166 s (36.1 minutes, 264 CPU minutes) and 2598 s (43.3 minutes, with two 0.1 ns
+control frames beside it).
 
-The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's
-extraction. On the earlier wiring every corner decoded 1.2 to 2.5 mV high, a steady error of every
-transfer that the premodulator does not cancel. Charge audits of copies of the cells found it in
-the wiring, not the circuit: the schematic core audits at -0.05 mV at tt and 0 V against +1.51 mV
-on the drawn core, and the drawn core loses most of it when the switch phases lose their couplings
-to its signal nets. The router had run phases beside one side of a pair only (C2B 11.8 fF to OUTP
-and 0.2 fF to OUTN). `layout/integ1.py` now keeps every phase 3 um from the integrator's signal
-nets, and every frame decodes 0.4 to 1.6 mV high, within the project's 2 mV goals at every corner
-(`doc/notes/integ1-layout-phase-coupling.rst`; the earlier attempts at the chopper's timing are in
-`doc/notes/integ1-offset-phase1-edge.rst`). The gain error fell from 0.2225 % to 0.103 % with it.
+The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's extraction.
+With OTA1's gain boosters inside its chopper (`doc/notes/ota1-booster-chopper.rst`) every frame
+decodes -0.29 to +1.64 mV off. On the earlier wiring every corner decoded 1.2 to 2.5 mV high, a
+steady error of every transfer that the premodulator does not cancel. Charge audits of copies of the
+cells found it in the wiring, not the circuit: the schematic core audits at -0.05 mV at tt and 0 V
+against +1.51 mV on the drawn core, and the drawn core loses most of it when the switch phases lose
+their couplings to its signal nets. The router had run phases beside one side of a pair only (C2B
+11.8 fF to OUTP and 0.2 fF to OUTN). `layout/integ1.py` now keeps every phase 3 um from the
+integrator's signal nets, and in the CI run of e7b6fc3 every frame decoded 0.4 to 1.6 mV high,
+within the project's 2 mV goals (`doc/notes/integ1-layout-phase-coupling.rst`; the earlier attempts
+at the chopper's timing are in `doc/notes/integ1-offset-phase1-edge.rst`). The gain error fell from
+0.2225 % to 0.103 % with it.
 
-| Frame | Corner | Signed error (CI run of e7b6fc3) | Earlier wiring (CI run of 2b1560a) | Power (CI run of e7b6fc3) | CPU, attempts (CI run of e7b6fc3) |
-|---|---|---|---|---|---|
-| -0.3 V conversion | tt | +1.03 mV | +2.45 mV | 1.040 mW | 21.3 min, 1 (its gain twin shared it) |
-| -0.3 V conversion | ss_cold | +0.53 mV | +2.10 mV | 0.520 mW | 21.2 min, 1 |
-| -0.3 V conversion | ss_hot | +0.70 mV | +1.21 mV | 0.844 mW | 20.4 min, 1 |
-| -0.3 V conversion | ff_hot | +1.13 mV | +2.07 mV | 1.774 mW | 32.4 min, 2 (the first stopped at 9.36 us) |
-| +0.3 V wake, 2 us after release | tt | +0.42 mV | +1.12 mV | | 22.0 min, 1 |
-| +0.3 V wake | ss_cold | +1.56 mV | +2.13 mV | | 38.2 min, 4 (stopped at 5.17, 2.06 and 2.74 us; through at 0.125 ns) |
-| +0.3 V wake | ss_hot | +0.52 mV | +0.49 mV | | 21.6 min, 1 |
-| +0.3 V wake | ff_hot | +0.58 mV | +0.42 mV | | 40.9 min, 2 (the first stopped at 17.47 us) |
-| 0 V (offset) | tt | +0.76 mV | +1.70 mV | | 21.1 min, 1 |
-| 0 V (project's goal) | ss_cold | +1.03 mV | +2.35 mV | | 21.9 min, 1 |
-| VF = VS = -0.3 V (reset level) | tt | +0.79 mV | +1.72 mV | | 33.7 min, 3 (stopped at 9.76 and 4.16 us; through at 0.25 ns) |
-| VF = VS = +0.3 V (reset level) | tt | +0.73 mV | +1.85 mV | | 20.8 min, 1 |
-| +0.3 V (gain and model benches) | tt | +0.42 mV | +1.12 mV | | 20.7 min, 1 (the model bench shared it) |
+| Frame | Corner | Signed error (CI run of 3c1cb1d) | Boosters outside the chopper (CI run of e7b6fc3) | Earlier wiring (CI run of 2b1560a) | Power (CI run of 3c1cb1d) | CPU, attempts (CI run of 3c1cb1d) |
+|---|---|---|---|---|---|---|
+| -0.3 V conversion | tt | +0.82 mV | +1.03 mV | +2.45 mV | 1.039 mW | 16.5 min, 1 (its gain twin shared it) |
+| -0.3 V conversion | ss_cold | -0.25 mV | +0.53 mV | +2.10 mV | 0.519 mW | 17.2 min, 1 |
+| -0.3 V conversion | ss_hot | +0.75 mV | +0.70 mV | +1.21 mV | 0.843 mW | 16.2 min, 1 |
+| -0.3 V conversion | ff_hot | +1.27 mV | +1.13 mV | +2.07 mV | 1.772 mW | 16.3 min, 1 |
+| +0.3 V wake, 2 us after release | tt | +0.10 mV | +0.42 mV | +1.12 mV | | 27.3 min, 2 (the first stopped at 9.76 us) |
+| +0.3 V wake | ss_cold | +1.64 mV | +1.56 mV | +2.13 mV | | 17.8 min, 1 |
+| +0.3 V wake | ss_hot | +0.38 mV | +0.52 mV | +0.49 mV | | 16.9 min, 1 |
+| +0.3 V wake | ff_hot | -0.29 mV | +0.58 mV | +0.42 mV | | 17.0 min, 1 |
+| 0 V (offset) | tt | +0.48 mV | +0.76 mV | +1.70 mV | | 24.8 min, 2 (the first stopped at 7.47 us) |
+| 0 V (project's goal) | ss_cold | +0.75 mV | +1.03 mV | +2.35 mV | | 24.0 min, 2 (the first stopped at 6.05 us) |
+| VF = VS = -0.3 V (reset level) | tt | +0.52 mV | +0.79 mV | +1.72 mV | | 26.7 min, 2 (the first stopped at 10.31 us) |
+| VF = VS = +0.3 V (reset level) | tt | +0.46 mV | +0.73 mV | +1.85 mV | | 22.3 min, 2 (the first stopped at 4.02 us) |
+| +0.3 V (gain and model benches) | tt | +0.10 mV | +0.42 mV | +1.12 mV | | 25.6 min, 2 (the first stopped at 8.68 us; the model bench shared it) |
 
 | Row | Limit | Figure | Corner | Run | State |
 |---|---|---|---|---|---|
-| gain_error | at most 1 % | 0.103 % (-298.97 and +300.42 mV decoded) | tt | CI run of e7b6fc3 | met |
-| offset | at most 5 mV | 0.76 mV | tt | CI run of e7b6fc3 | met |
-| reset_level | at most 2 mV | 0.79 and 0.73 mV at a common level of -0.3 and +0.3 V | tt | CI run of e7b6fc3 | met |
-| conversion | at most 16 mV | 1.03 (tt), 0.53 (ss_cold), 0.70 (ss_hot), 1.13 mV (ff_hot) | every corner | CI run of e7b6fc3 | met |
-| wake_up | at most 16 mV | 0.42 (tt), 1.56 (ss_cold), 0.52 (ss_hot), 0.58 mV (ff_hot) | every corner | CI run of e7b6fc3 | met |
-| conversion_goal, wake_goal, zero_ss_cold (the project's own) | at most 2 mV | 1.13, 1.56 and 1.03 mV at worst | every corner, ss_cold | CI run of e7b6fc3 | met |
-| power | at most 1.5 mW | 1.040 mW | tt | CI run of e7b6fc3 | met |
-| power_down_current | at most 1 uA | 0.496 uA | ff_hot | CI run of e7b6fc3 | met |
-| ota1_gain | at least 60 dB | 68.31 dB, lowest of 30 mismatch samples (highest 72.95) | ss_cold | CI run of e7b6fc3 | met |
-| ota1_gain_swing | at least 54 dB | 66.50 dB, lowest of 30 mismatch samples | ss_cold | CI run of e7b6fc3 | met |
-| noise | at most 60 uVrms | 45.2 to 49.5 uVrms, highest at ff_hot (estimate from .noise, sampling term on each corner's Cs, 1.355 to 1.655 pF) | every corner, 85 C | CI run of e7b6fc3 | met |
-| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of e7b6fc3 | stretch, missed |
-| integ1_phase_margin (drawn core alone) | at least 60 deg | 89.74 deg lowest (tt), 95.24 highest | every corner | CI run of e7b6fc3, `signoff/integ1.toml` | met |
-| integ1/2/3 phase margin | at least 60 deg | 89.81, 93.73, 93.57 deg lowest | every corner | CI run of e7b6fc3 | met |
-| integ1/2/3 CMFB phase margin | at least 45 deg | 119.22, 100.30, 100.51 deg lowest | every corner | CI run of e7b6fc3 | met |
-| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | CI run of e7b6fc3 | met |
-| integ1 DRC, LVS | zero errors, match | zero errors, match; area 48361 um2 (158.7 um by 304.8 um) | | CI run of e7b6fc3, `signoff/integ1.toml` | met |
-| model_agreement | at most 0.5 % | 0.141 % (model 299.99 mV against transistors 300.42 mV at +0.3 V) | tt | CI run of e7b6fc3 | met |
-| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | CI run of e7b6fc3 | stretch, met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the flops of the XSPICE netlists | none | CI run of e7b6fc3 | met |
-| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | CI run of e7b6fc3 | met |
+| gain_error | at most 1 % | 0.121 % (-299.18 and +300.10 mV decoded) | tt | CI run of 3c1cb1d | met |
+| offset | at most 5 mV | 0.48 mV | tt | CI run of 3c1cb1d | met |
+| reset_level | at most 2 mV | 0.52 and 0.46 mV at a common level of -0.3 and +0.3 V | tt | CI run of 3c1cb1d | met |
+| conversion | at most 16 mV | -0.25 (ss_cold) to +1.27 mV (ff_hot), 0.82 at tt | every corner | CI run of 3c1cb1d | met |
+| wake_up | at most 16 mV | -0.29 (ff_hot) to +1.64 mV (ss_cold), 0.10 at tt | every corner | CI run of 3c1cb1d | met |
+| conversion_goal, wake_goal, zero_ss_cold (the project's own) | at most 2 mV | 1.27, 1.64 and 0.75 mV at worst | every corner, ss_cold | CI run of 3c1cb1d | met |
+| power | at most 1.5 mW | 1.039 mW | tt | CI run of 3c1cb1d | met |
+| power_down_current | at most 1 uA | 0.497 uA | ff_hot | CI run of 3c1cb1d | met |
+| ota1_gain | at least 60 dB | 68.38 dB, lowest of 30 mismatch samples (highest 73.48) | ss_cold | CI run of 3c1cb1d | met |
+| ota1_gain_swing | at least 54 dB | 66.63 dB, lowest of 30 mismatch samples | ss_cold | CI run of 3c1cb1d | met |
+| noise | at most 60 uVrms | 43.2 to 47.5 uVrms, highest at ff_hot (estimate from .noise from 1 Hz, sampling term on each corner's Cs, 1.355 to 1.655 pF; OTA1's devices outside its chopper 11.3 to 13.0 uVrms of it) | every corner, 85 C | CI run of 3c1cb1d | met |
+| noise_stretch | at most 40 uVrms | as above | every corner, 85 C | CI run of 3c1cb1d | stretch, missed |
+| integ1_phase_margin (drawn core alone) | at least 60 deg | 94.77 deg lowest (ff_hot), 98.62 highest | every corner | CI run of 3c1cb1d, `signoff/integ1.toml` | met |
+| integ1/2/3 phase margin | at least 60 deg | 94.60, 93.73, 93.57 deg lowest | every corner | CI run of 3c1cb1d | met |
+| integ1/2/3 CMFB phase margin | at least 45 deg | 126.53, 100.30, 100.51 deg lowest | every corner | CI run of 3c1cb1d | met |
+| bias_start, bias_ramp | at most 2 us, at least 0.95 | 0.106 us slowest (ss_hot), 1.00 | every corner | CI run of 3c1cb1d | met |
+| integ1 DRC, LVS | zero errors, match | zero errors, match; area 50011 um2 (152.0 um by 328.9 um) | | CI run of 3c1cb1d, `signoff/integ1.toml` | met |
+| model_agreement | at most 0.5 % | 0.035 % (model 299.99 mV against transistors 300.10 mV at +0.3 V) | tt | CI run of 3c1cb1d | met |
+| inl (stretch) | at most 100 ppm of full scale | 28.19 ppm over 61 inputs (model) | tt | CI run of 3c1cb1d | stretch, met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 failures in 125740 checks over 98 frames, 0 unknown outputs; 0 unsynchronised clears and 0 other loads of raw PD among the flops of the XSPICE netlists | none | CI run of 3c1cb1d | met |
+| route_violations, slack rows | 0 violations, slack at least 0 | 0 violations; setup 18.96 and hold 0.25 ns (slow), setup 19.70 and hold 0.10 ns (fast); recovery 33.31 and removal 0.83 ns (slow), recovery 33.59 and removal 0.33 ns (fast) from the synchronised clear | slow and fast Liberty, 5 % derate | CI run of 3c1cb1d | met |
 
 With the earlier wiring the offset took up most of the margin of the reset_level row and part of
 the model agreement (0.374 %; the model has no offset and decodes +0.3 V as 299.99 mV), and the
 gain error had grown from 0.0175 % in the earlier sign-off run of b199521 to 0.2225 %. The layout
 that keeps the phases from the signal nets took the gain error to 0.103 % as well; what is left
-of it was not traced.
+of it was not traced. With the booster chopper the gain error reads 0.121 % and the model
+agreement 0.035 % (CI run of 3c1cb1d).
 
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
@@ -149,10 +153,11 @@ side by side on one machine, and moved the decoded values by +0.16 mV at tt and 
 against it (at 0.08 ns the same tt frame decoded 0.24 mV away from 0.1 ns, `build/exp`). With the
 phases kept from the signal nets, 0.2 ns took 0.73 (tt) and 0.75 (ss_cold) of 0.1 ns control
 frames run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by only
-0.04 mV (tt, lower) and 0.09 mV (ss_cold, higher), within the 0.1 mV that a change of step control may move them. But four of
-the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns rung, more than the 0.1 ns
-control's three of 14, and the ss_cold wake frame ran through only on the fourth rung (`frame-step`
-in `signoff/pending`). The sign-off uses it anyway, because at 0.1 ns
+0.04 mV (tt, lower) and 0.09 mV (ss_cold, higher), within the 0.1 mV that a change of step control
+may move them. But four of the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns
+rung, more than the 0.1 ns control's three of 14, and with the booster chopper six of the 13 of the
+CI run of 3c1cb1d stopped there, each running through on the second rung (`frame-step` in
+`signoff/pending`). No 0.1 ns control ran on the booster chopper's cells. The sign-off uses it anyway, because at 0.1 ns
 the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf
 and cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and
 larger limits with a tighter truncation tolerance or Gear integration, cost as much or stopped
@@ -173,7 +178,7 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | switch table, worst row at ss_cold | input sample 7.3 time constants of its whole path against 7 (27.5 ns of phase over 3.79 ns), after its gates were moved to turn on with phi1 and the phase-2 feedback delay was shortened; every other switch 11 or more | `make switches` (`build/run/switches_table`), `doc/switches.rst` |
 | crossed corners | every block's shortest bench at five crossings; misses listed with their reasons | `make crossed`, `doc/crossed_corners.rst` |
 | planted faults | drain vias on the first finger only (layout, caught by LVS) and bias divider enabled by PDB (circuit, caught by the power_down_current row), both caught in the sign-off run of b199521 and the CI run of 2b1560a; OTA1's PMOS cascodes biased from vbp (circuit, aimed at the ota1_gain row: on a patched copy the model bench's OTA1 ramp reads 55.02 dB at tt instead of 73.86 dB, and a 2-sample `ota1_dc` run at ss_cold misses the row with 55.62 dB) and the decimator's rounding term dropped (logic, 47 of 98 frames fail in the logic bench on a patched copy, `build/run/fault_rounding`) | see the run column of each |
-| area | drawn first integrator 48361 um2 from LVS (48114 um2 before its phases were kept from its signal nets). The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | CI runs of e7b6fc3 (the drawn core) and 2b1560a; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
+| area | drawn first integrator 50011 um2 from LVS (48361 um2 before the booster chopper, 48114 um2 before its phases were kept from its signal nets). The rest is not drawn: its cap_cmim adds up to 12265 um2 (8800 um2 of it the bias decoupling), and an estimate of twice that for devices and wiring gives about 25000 um2, so about 73000 um2 for the analog slice. The logic (sequencer and decimator) takes 51522 um2 of standard cells, placed at 34 % utilisation | CI runs of 3c1cb1d (the drawn core) and 2b1560a; the estimate is summed from the cells' capacitor sizes; the logic's area from `build/run/flow` |
 
 ### Run table
 
@@ -229,6 +234,11 @@ between the large and the small bottom-plate step, against 1.5 % and 0.2 % on th
 | a frame's first attempt at 0.2 ns (CI run of f23eaaa, the final complete run, nothing else running) | tt, ss_cold | 17.4 us | 20.0 to 20.8 min at tt, 20.5 and 21.0 min at ss_cold; the +0.3 V common frame at tt (20.0 min) took 0.70, and the -0.3 V conversion at ss_cold (20.5 min) 0.75, of the 0.1 ns control frames of the same decks (28.5 and 27.4 min, run by hand on this machine beside the runs of `/work/wt/X` and of the CI run of e7b6fc3, not in this run) |
 | slice sign-off (CI run of f23eaaa, nothing else running) | every corner | | 3659 s of wall time, 375 user and 1.4 system CPU minutes; the same frames, stops and decoded values as the CI run of e7b6fc3, the ff_hot wake frame again last |
 | whole CI (CI run of f23eaaa, 8 cores) | all | | 3686 s of wall time (61.4 minutes), exit status 0; 382 user and 1.5 system CPU minutes, of them 23 s in `make test` |
+| hand runs on the booster chopper's cells, one bench at one corner a run, several at once on the 8 cores (`/tmp/runs`, outside the repository) | tt, ss_cold, ff_hot | 17.4 us | frames 14.1 to 15.9 min a first attempt that ran through; the 0 V frame at tt stopped at 7.47 us and took 22.3 min over two attempts; the noise bench about 45 s a corner |
+| a frame's first attempt at 0.2 ns (CI run of 3c1cb1d, 13 frame-length runs and the short benches sharing 8 cores, nothing else running) | tt, ss_cold | 17.4 us | 16.5 min at tt, 17.2 and 17.8 min at ss_cold, 16.2 to 17.0 min at ss_hot and ff_hot; six of the 13 runs stopped on the first rung after 3.9 to 9.7 min, one rerun each at 0.16 ns |
+| slice sign-off (CI run of 3c1cb1d) | every corner | | 2712 s of wall time, 321 user and 1.1 system CPU minutes |
+| drawn core's sign-off (CI run of 3c1cb1d) | every corner | | 249 s of wall time, 440 s user and 3 s system CPU, beside the slice's |
+| whole CI (CI run of 3c1cb1d, 8 cores) | all | | 2740 s of wall time (45.7 minutes), exit status 0; 329 user and 1.3 system CPU minutes in the steps it waited for, of them 23 s in `make test` |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
@@ -245,7 +255,10 @@ minutes; the budgets are held on the slower machine. In the CI run of e7b6fc3 on
 which ran slower that day (a 0.1 ns frame took 28.5 CPU minutes against 19.9 the day before), a
 frame's first attempt took 20.8 to 22.0 CPU minutes, four frame-length runs needed 7 reruns, the
 slice's sign-off took 391 CPU minutes and the whole CI 64.4 minutes; the ff_hot wake frame, whose
-first attempt stopped at 17.47 us, ended last, about 62 minutes into the sign-off.
+first attempt stopped at 17.47 us, ended last, about 62 minutes into the sign-off. In the CI run of
+3c1cb1d, with the booster chopper and nothing else running, a frame's first attempt took 16.2 to
+17.8 CPU minutes, six runs needed one rerun each, the slice's sign-off took 321 CPU minutes and the
+whole CI 45.7 minutes, still over both budgets.
 
 ## Running it
 
