@@ -86,7 +86,7 @@ xmbpbm dbm dbm VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4
 * booster chopper, booster outputs against the cascode gates, straight while CHB is high
 * The gates sit mid-rail and carry no DC current. Each switch is a transmission gate, because at
 * ss_cold a gate sits near 0.59 V under a 1.08 V supply, where the NMOS alone gives 130 kohm.
-xchbn1 bop CHB gbp VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ takes the low gate levels of ff_hot
+xchbn1 bop CHB gbp VSSA sg13_lv_nmos w=4u l=0.13u ng=1 $ 1.3 mS beside the PMOS's 6.0 mS at ff_hot, where the gates sit at 0.67 V
 xchbp1 bop CH gbp VDDA sg13_lv_pmos w=40u l=0.13u ng=8 $ 2.3 kohm with the NMOS at ss_cold, where the gates sit at 0.59 V
 xchbn2 bom CHB gbm VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xchbp2 bom CH gbm VDDA sg13_lv_pmos w=40u l=0.13u ng=8

@@ -50,20 +50,20 @@ Each figure names the run that made it. "CI run of 3c1cb1d" is the final run: `b
 fresh clone of commit 3c1cb1d (shared/ beside it without write bits, an empty HOME, CI=true) on an
 8-core machine, with nothing else running. Both configurations ended SIGNOFF PASS, the slice with 26
 of 26 spec items and every planted fault caught, in 2740 s (45.7 minutes) and 329 CPU minutes; the
-commits after it change only docs and `signoff/pending`. The tables below give its figures. Its
-frames step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the tables and
-notes name: "CI run of e7b6fc3", the same on the cells before OTA1's gain boosters came inside its
-chopper, which ended SIGNOFF PASS in 3867 s (64.4 minutes) and 400 CPU minutes on a day when the
-machine ran slower, and "CI run of f23eaaa", which repeated its sign-off table in 3686 s (61.4
-minutes); "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's earlier
-wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of 27433cf",
-the same on the commit before the frames' step and sharing changed, whose slice configuration did
-not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D, which ended SIGNOFF
-FAIL for the slice because four frame runs could not finish their reruns in time (that change was
-taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the cells of 2b1560a on the
-machine of the CI run of e7b6fc3, which reproduced every figure of the CI run of 2b1560a to the
-printed digit in 2166 s (36.1 minutes, 264 CPU minutes) and 2598 s (43.3 minutes, with two 0.1 ns
-control frames beside it).
+commits after it change only docs, comments and `signoff/pending`. The tables below give its
+figures. Its frames step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the
+tables and notes name: "CI run of e7b6fc3", the same on the cells before OTA1's gain boosters came
+inside its chopper, which ended SIGNOFF PASS in 3867 s (64.4 minutes) and 400 CPU minutes on a day
+when the machine ran slower, and "CI run of f23eaaa", which repeated its sign-off table in 3686 s
+(61.4 minutes); "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's
+earlier wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of
+27433cf", the same on the commit before the frames' step and sharing changed, whose slice
+configuration did not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D,
+which ended SIGNOFF FAIL for the slice because four frame runs could not finish their reruns in time
+(that change was taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the cells of
+2b1560a on the machine of the CI run of e7b6fc3, which reproduced every figure of the CI run of
+2b1560a to the printed digit in 2166 s (36.1 minutes, 264 CPU minutes) and 2598 s (43.3 minutes,
+with two 0.1 ns control frames beside it).
 
 The frames gave these signed errors (decoded minus applied VF - VS) on the drawn core's extraction.
 With OTA1's gain boosters inside its chopper (`doc/notes/ota1-booster-chopper.rst`) every frame
