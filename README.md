@@ -19,30 +19,30 @@ clocks with a zero input. Two slices interleave at a 100 kHz pixel rate; this is
  PD  -> bias (beta multiplier, start-up, VCMO = VDDA/2, VCMI, VCMC) -> OTAs, CMFB
 ```
 
-Every analog block is a transistor-level SPICE subcircuit on the kit's sg13_lv devices, cap_cmim
-and rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The first
-integrator (`cells/integ1.spice`: OTA1 with its chopper and CMFB, the premodulator, sampling, DAC
-and reset switches, Cs and Ci) is the drawn core. `layout/integ1.py` places the kit's PCells for
-it and routes it, keeping the switch phases away from the integrator's signal nets, and
-`signoff/integ1.toml` signs it off on its extracted netlist. `make extraction` merges the
-extraction's fingers back into the schematic's devices (`scripts/merge_extraction.py`), and every
-slice bench loads that netlist in place of the core's schematic. OTA1 is chopped once a clock in phi1 at
-its input gates, fold nodes, PMOS cascode sources and gain-booster outputs, from a chopper state
-that the sequencer clears in the reset of every frame; each booster holds one fold node. The sequencer and the decimator are synthesisable
-SystemVerilog (`rtl/sequencer.sv`, `rtl/decimator.sv`, with `rtl/control.sv` as their common top).
-Yosys maps each to gates and flops, and `scripts/logic_netlist.py` writes them as XSPICE
-primitives (`benches/include/sequencer.spice` and `benches/include/decimator.spice`, generated and
-committed), which run event-driven inside the transistor benches. Every frame run fails unless the
-decimator's DOUT equals the Python decoder's code from the same bits. PD reaches the flops of both
-through one two-flop synchroniser (`rtl/reset_synchroniser.sv`, placed in the sequencer), which
-clears them at once and releases them at the second rising CLK edge after PD falls, so CLKEN
-returns two clocks later than with PD alone. Its output is the digital node `seq_clear` of the
-sequencer's netlist, which the decimator's netlist reads, so a deck that includes `decimator.spice`
-must include `sequencer.spice` too. Icarus and the XSPICE flops have no recovery or removal window,
-so the release is timed in the flow bench, and the logic bench checks in the XSPICE netlists that
-every other flop is cleared from `seq_clear`. `model/loop_model.sv` is the real-number model of the
-loop, driven by the same RTL in Icarus, and `flow/` runs the kit's stock OpenROAD flow on the
-logic. `doc/datasheet.rst` is the user guide.
+Every analog block is a transistor-level SPICE subcircuit on the kit's sg13_lv devices, cap_cmim and
+rppd, one block a file under `cells/`. `cells/slice.spice` only wires them. The first integrator
+(`cells/integ1.spice`: OTA1 with its chopper and CMFB, the premodulator, sampling, DAC and reset
+switches, Cs and Ci) is the drawn core. `layout/integ1.py` places the kit's PCells for it and routes
+it, keeping the switch phases away from the integrator's signal nets, and `signoff/integ1.toml`
+signs it off on its extracted netlist. `make extraction` merges the extraction's fingers back into
+the schematic's devices (`scripts/merge_extraction.py`), and every slice bench loads that netlist in
+place of the core's schematic. OTA1 is chopped once a clock in phi1 at its input gates, fold nodes,
+PMOS cascode sources and gain-booster outputs, from a chopper state that the sequencer clears in the
+reset of every frame; each booster holds one fold node. The sequencer and the decimator are
+synthesisable SystemVerilog (`rtl/sequencer.sv`, `rtl/decimator.sv`, with `rtl/control.sv` as their
+common top). Yosys maps each to gates and flops, and `scripts/logic_netlist.py` writes them as
+XSPICE primitives (`benches/include/sequencer.spice` and `benches/include/decimator.spice`,
+generated and committed), which run event-driven inside the transistor benches. Every frame run
+fails unless the decimator's DOUT equals the Python decoder's code from the same bits. PD reaches
+the flops of both through one two-flop synchroniser (`rtl/reset_synchroniser.sv`, placed in the
+sequencer), which clears them at once and releases them at the second rising CLK edge after PD
+falls, so CLKEN returns two clocks later than with PD alone. Its output is the digital node
+`seq_clear` of the sequencer's netlist, which the decimator's netlist reads, so a deck that includes
+`decimator.spice` must include `sequencer.spice` too. Icarus and the XSPICE flops have no recovery
+or removal window, so the release is timed in the flow bench, and the logic bench checks in the
+XSPICE netlists that every other flop is cleared from `seq_clear`. `model/loop_model.sv` is the
+real-number model of the loop, driven by the same RTL in Icarus, and `flow/` runs the kit's stock
+OpenROAD flow on the logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
@@ -126,49 +126,50 @@ of it was not traced. With the booster chopper the gain error reads 0.121 % and 
 agreement 0.035 % (CI run of 3c1cb1d).
 
 The decoded values of the frames are the unclipped VF - VS from `bitstream/decoder.py`. The noise
-figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of
-the first integrator held in its transfer phase, groups the sources by device and part, and
-carries the OTA1 devices that its chopper reaches (input pair, sinks, PMOS tops, gain boosters and
-chopper switches) through the chopped weights, currents at the summing nodes through the charge
-they leave on Ci over the frame, and the rest, OTA1's cascodes, booster chopper and bias included,
-through the plain weights (`scripts/noise_post.py`). Below 100 kHz it reads OTA1's noise at the
-summing nodes, whose voltage sets the charge that a transfer takes. The bench reads the corner's Cs from a lone MIM capacitor of Cs's size
-in its AC pass, and the estimate takes it for the sampling term and the referral. `doc/notes/` explains each design failure and each open row.
+figure is an estimate: ngspice has no periodic noise analysis, so the bench takes the .noise of the
+first integrator held in its transfer phase, groups the sources by device and part, and carries the
+OTA1 devices that its chopper reaches (input pair, sinks, PMOS tops, gain boosters and chopper
+switches) through the chopped weights, currents at the summing nodes through the charge they leave
+on Ci over the frame, and the rest, OTA1's cascodes, booster chopper and bias included, through the
+plain weights (`scripts/noise_post.py`). Below 100 kHz it reads OTA1's noise at the summing nodes,
+whose voltage sets the charge that a transfer takes. The bench reads the corner's Cs from a lone MIM
+capacitor of Cs's size in its AC pass, and the estimate takes it for the sampling term and the
+referral. `doc/notes/` explains each design failure and each open row.
 
 ### Frame transients
 
 A frame bench (`scripts/frame_bench.py`, also used by the gain and model benches) writes the frame
 deck around the sign-off's netlist and runs it with a largest step of 0.2 ns, factoring with KLU.
 With the 2 ns first chosen, Newton attempts at the clock edges failed often, and now and then one
-ran away to NaN, which ended the transient with "timestep too small ... cause unrecorded". The
-kit's PSP 103.6 has no voltage limiting, and ngspice's OSDI loader restarts a rejected step from
-the failed iterate, so one runaway attempt poisons every later one
+ran away to NaN, which ended the transient with "timestep too small ... cause unrecorded". The kit's
+PSP 103.6 has no voltage limiting, and ngspice's OSDI loader restarts a rejected step from the
+failed iterate, so one runaway attempt poisons every later one
 (`doc/notes/frame-timestep-too-small.rst`). A short step makes such attempts rare but does not
-remove them, so a run that still stops goes again with the next step limit of a fixed ladder
-(0.2, 0.16, 0.25 and 0.125 ns). Every frame run prints its attempts, its CPU minutes, whether another
+remove them, so a run that still stops goes again with the next step limit of a fixed ladder (0.2,
+0.16, 0.25 and 0.125 ns). Every frame run prints its attempts, its CPU minutes, whether another
 bench of the same sign-off made it (`shared`), and the largest accepted step inside the switching
-windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge).
-On the earlier wiring a frame at 0.2 ns cost 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run
-side by side on one machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold
+windows (the supply ramp, 150 ns after the power-down release and 25 ns after every CLK edge). On
+the earlier wiring a frame at 0.2 ns cost 0.71 of one at 0.1 ns at tt and 0.69 at ss_cold, run side
+by side on one machine, and moved the decoded values by +0.16 mV at tt and -0.06 mV at ss_cold
 against it (at 0.08 ns the same tt frame decoded 0.24 mV away from 0.1 ns, `build/exp`). With the
-phases kept from the signal nets, 0.2 ns took 0.73 (tt) and 0.75 (ss_cold) of 0.1 ns control
-frames run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by only
-0.04 mV (tt, lower) and 0.09 mV (ss_cold, higher), within the 0.1 mV that a change of step control
-may move them. But four of the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns
-rung, more than the 0.1 ns control's three of 14, and with the booster chopper six of the 13 of the
-CI run of 3c1cb1d stopped there, each running through on the second rung (`frame-step` in
-`signoff/pending`). No 0.1 ns control ran on the booster chopper's cells. The sign-off uses it anyway, because at 0.1 ns
-the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf
-and cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and
-larger limits with a tighter truncation tolerance or Gear integration, cost as much or stopped
-(`doc/notes/slice-simulation-time.rst`). The gain bench shares its -0.3 V frame with the frame
-bench and its +0.3 V frame with the model bench: the bench that asks first runs the frame, and the
-other reads copies of its files. The sign-off thus holds 13 frame-length runs, and `.ci/run` lets
-it start them all at once. Each frame's ngspice runs at niceness 10 (`scripts/frame_runs.py`), so
-the flow bench and the other short benches get the cores first: in the CI run on landing of
-3f0e3ea, with every run at one priority, the flow bench had not finished after its 40 minutes.
-The charge audit shows that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017 %
-between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
+phases kept from the signal nets, 0.2 ns took 0.73 (tt) and 0.75 (ss_cold) of 0.1 ns control frames
+run beside it (`/work/ctl3`, outside the repository) and moved the decoded values by only 0.04 mV
+(tt, lower) and 0.09 mV (ss_cold, higher), within the 0.1 mV that a change of step control may move
+them. But four of the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns rung, more
+than the 0.1 ns control's three of 14, and with the booster chopper six of the 13 of the CI run of
+3c1cb1d stopped there, each running through on the second rung (`frame-step` in `signoff/pending`).
+No 0.1 ns control ran on the booster chopper's cells. The sign-off uses it anyway, because at 0.1 ns
+the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf and
+cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and larger limits
+with a tighter truncation tolerance or Gear integration, cost as much or stopped
+(`doc/notes/slice-simulation-time.rst`). The gain bench shares its -0.3 V frame with the frame bench
+and its +0.3 V frame with the model bench: the bench that asks first runs the frame, and the other
+reads copies of its files. The sign-off thus holds 13 frame-length runs, and `.ci/run` lets it start
+them all at once. Each frame's ngspice runs at niceness 10 (`scripts/frame_runs.py`), so the flow
+bench and the other short benches get the cores first: in the CI run on landing of 3f0e3ea, with
+every run at one priority, the flow bench had not finished after its 40 minutes. The charge audit
+shows that the gain error's first cause is gone: the transfers of the re-biased OTA1 differ by 0.017
+% between the large and the small bottom-plate step, against 1.5 % and 0.2 % on the first OTA1
 (`doc/notes/slice-gain-error.rst`).
 
 ### Other results
