@@ -241,10 +241,18 @@ def integrate_shaped(frequency, density, weight_function, weights):
     return float(np.trapezoid(shaped, grid)), float(tail)
 
 
+def v1_referral(cs=CS):
+    """Input-referred volts per volt of phi2 noise at V1, for a sampling capacitor cs.
+
+    Ci scales with Cs, since both are MIM capacitors.
+    """
+    ci = CI * cs / CS
+    return ci * (cs + CP) / (cs * (cs + ci + CP))
+
+
 def estimate(frequency, groups, transimpedance, temperature, cs=CS):
     """Return the variance of each term of the decoded value, in V^2, for a sampling capacitor cs."""
-    ci = CI * cs / CS
-    referral = ci * (cs + CP) / (cs * (cs + ci + CP))
+    referral = v1_referral(cs)
     times, weights = transfer_weights()
     signs = chopper_signs(times)
     result = {}
@@ -278,8 +286,7 @@ def take_low_band(frequency, groups, summing, cs=CS):
     parasitic returns in the next transfer, so a slow Vsum is an input error of Vsum itself.
     Dividing by the referral puts it in V1's terms, where estimate() multiplies it back.
     """
-    ci = CI * cs / CS
-    referral = ci * (cs + CP) / (cs * (cs + ci + CP))
+    referral = v1_referral(cs)
     low = np.asarray(frequency) < F_SPLIT
     result = dict(groups)
     for key in ("chopped", "unchopped"):
