@@ -150,8 +150,10 @@ ended SIGNOFF PASS for the slice and the drawn first integrator in 45.7 minutes 
 slice rows ran on the drawn first integrator's merged extraction with every other block as its
 schematic, and its frames stepped at most 0.2 ns. On the cells before the booster chopper
 (CI run of e7b6fc3) 0.2 ns moved the decoded values against 0.1 ns frames by no more than 0.1 mV
-(-0.04 mV at tt, +0.09 mV at ss_cold) (``doc/notes/integ1-layout-phase-coupling.rst``); no 0.1 ns
-frame ran on the present cells. The model bench takes OTA1's and OTA2's DC gain
+(-0.04 mV at tt, +0.09 mV at ss_cold) (``doc/notes/integ1-layout-phase-coupling.rst``), and on
+the present cells by -0.03 mV at tt and -0.04 mV at ss_cold, beside the CI run of 9322fb1 (the
+same on the last commit that changes more than the documents, which repeated the sign-off table
+line for line in 58.7 minutes). The model bench takes OTA1's and OTA2's DC gain
 and output limits from clocked ramps of their schematics (73.97 dB and 0.85 V, 45.82 dB and 0.95 V
 at tt) and the comparator's offset from its staircase bench, runs a +0.3 V transistor frame on the
 extracted core, and runs the model in Icarus at +0.3 V and over 61 inputs. Noise figures are
@@ -329,11 +331,11 @@ Open items
 These rows are still on the pending list of the sign-off:
 
 - A transistor frame steps at most 0.2 ns and factors with KLU: 16.5 CPU minutes at tt in the CI
-  run of 3c1cb1d, and about 35 on the slower 8-core machine; on the cells before the booster
-  chopper a 0.2 ns frame took about 0.73 of a 0.1 ns one. The sign-off took 321 CPU minutes. That
+  run of 3c1cb1d, and about 35 on the slower 8-core machine; beside the CI run of 9322fb1 a 0.2 ns
+  frame took about 0.70 (tt) and 0.75 (ss_cold) of a 0.1 ns one. The sign-off took 321 CPU minutes. That
   is above the budget of 12 CPU minutes a frame at tt and 200 for the sign-off.
-- On the cells before the booster chopper 0.2 ns moved the decoded values by at most 0.09 mV
-  against 0.1 ns, but more frames stop on it and go down the ladder than did at 0.1 ns (three of
+- 0.2 ns moves the decoded values by at most 0.04 mV against 0.1 ns (0.09 mV on the cells before
+  the booster chopper), but more frames stop on it and go down the ladder than did at 0.1 ns (three of
   14): four of 13 in the CI run of e7b6fc3 and six of 13 in the CI run of 3c1cb1d.
 - The noise estimate of 43.2 to 47.5 uVrms misses the 40 uVrms stretch row. OTA1's devices inside
   its chopper give 35.0 to 38.3 uVrms of it, mostly white noise, and the sampling term 20.2 to

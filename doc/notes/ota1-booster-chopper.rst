@@ -50,4 +50,5 @@ schematic core at ss_hot, hand runs of the noise bench read 75.6 uVrms before th
 45.6 after it.
 
 Six of the 13 frame-length runs stopped on the 0.2 ns rung and ran through on the second (four of
-13 in the CI run of e7b6fc3); no 0.1 ns control frame has run on these cells.
+13 in the CI run of e7b6fc3). 0.1 ns control frames of the -0.3 V conversion, run beside the CI
+run of 9322fb1, decoded 0.03 mV (tt) and 0.04 mV (ss_cold) above the 0.2 ns frames.

@@ -46,18 +46,20 @@ OpenROAD flow on the logic. `doc/datasheet.rst` is the user guide.
 
 ## Results
 
-Each figure names the run that made it. "CI run of 3c1cb1d" is the final run: `bash .ci/run` on a
-fresh clone of commit 3c1cb1d (shared/ beside it without write bits, an empty HOME, CI=true) on an
-8-core machine, with nothing else running. Both configurations ended SIGNOFF PASS, the slice with 26
-of 26 spec items and every planted fault caught, in 2740 s (45.7 minutes) and 329 CPU minutes; the
-commits after it change only docs, comments and `signoff/pending`. The tables below give its
-figures. Its frames step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier runs that the
-tables and notes name: "CI run of e7b6fc3", the same on the cells before OTA1's gain boosters came
-inside its chopper, which ended SIGNOFF PASS in 3867 s (64.4 minutes) and 400 CPU minutes on a day
-when the machine ran slower, and "CI run of f23eaaa", which repeated its sign-off table in 3686 s
-(61.4 minutes); "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the drawn core's
-earlier wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes; "CI run of
-27433cf", the same on the commit before the frames' step and sharing changed, whose slice
+Each figure names the run that made it. "CI run of 3c1cb1d" is `bash .ci/run` on a fresh clone of
+commit 3c1cb1d (shared/ beside it without write bits, an empty HOME, CI=true) on an 8-core machine,
+with nothing else running. Both configurations ended SIGNOFF PASS, the slice with 26 of 26 spec
+items and every planted fault caught, in 2740 s (45.7 minutes) and 329 CPU minutes. The tables below
+give its figures. "CI run of 9322fb1" is the final run, the same on the last commit that changes
+more than docs and `signoff/pending`, with two 0.1 ns control frames beside it for its first 52
+minutes: it ended SIGNOFF PASS with the same sign-off table line for line in 3519 s (58.7 minutes)
+and 384 CPU minutes. Its frames step at most 0.2 ns (`frame-step` in `signoff/pending`). Earlier
+runs that the tables and notes name: "CI run of e7b6fc3", the same on the cells before OTA1's gain
+boosters came inside its chopper, which ended SIGNOFF PASS in 3867 s (64.4 minutes) and 400 CPU
+minutes on a day when the machine ran slower, and "CI run of f23eaaa", which repeated its sign-off
+table in 3686 s (61.4 minutes); "CI run of 2b1560a", the same on an 8-core 2.0 GHz machine with the
+drawn core's earlier wiring, which ended SIGNOFF PASS in 5081 s (84.7 minutes) and 606 CPU minutes;
+"CI run of 27433cf", the same on the commit before the frames' step and sharing changed, whose slice
 configuration did not finish; "CI run of d02232b", on a commit whose drivers raised C1 with P1D,
 which ended SIGNOFF FAIL for the slice because four frame runs could not finish their reruns in time
 (that change was taken back out); and "CI run of 7a6f576" and "CI run of 5544af3", on the cells of
@@ -158,7 +160,9 @@ run beside it (`/work/ctl3`, outside the repository) and moved the decoded value
 them. But four of the 13 frame-length runs of the CI run of e7b6fc3 stopped on the 0.2 ns rung, more
 than the 0.1 ns control's three of 14, and with the booster chopper six of the 13 of the CI run of
 3c1cb1d stopped there, each running through on the second rung (`frame-step` in `signoff/pending`).
-No 0.1 ns control ran on the booster chopper's cells. The sign-off uses it anyway, because at 0.1 ns
+On the booster chopper's cells 0.2 ns moved the decoded values against 0.1 ns control frames
+by -0.03 mV at tt and -0.04 mV at ss_cold (-0.3 V, `/work/ctl4`). The sign-off uses it anyway,
+because at 0.1 ns
 the slice's sign-off needs about 1000 CPU minutes on the 8-core machine of the CI run of 27433cf and
 cannot finish in CI's 120 minutes. Short steps held only inside switching windows, and larger limits
 with a tighter truncation tolerance or Gear integration, cost as much or stopped
@@ -240,6 +244,9 @@ shows that the gain error's first cause is gone: the transfers of the re-biased 
 | slice sign-off (CI run of 3c1cb1d) | every corner | | 2712 s of wall time, 321 user and 1.1 system CPU minutes |
 | drawn core's sign-off (CI run of 3c1cb1d) | every corner | | 249 s of wall time, 440 s user and 3 s system CPU, beside the slice's |
 | whole CI (CI run of 3c1cb1d, 8 cores) | all | | 2740 s of wall time (45.7 minutes), exit status 0; 329 user and 1.3 system CPU minutes in the steps it waited for, of them 23 s in `make test` |
+| a frame's first attempt at 0.2 ns (CI run of 9322fb1, the final run, 13 frame-length runs and the short benches sharing 8 cores with two 0.1 ns control frames for its first 52 minutes) | tt, ss_cold | 17.4 us | 19.7 min for the -0.3 V conversion at tt (365357 Newton iterations) and 20.9 min at ss_cold (379947); about 0.70 and 0.75 of 0.1 ns control frames of the same decks run beside them (`/work/ctl4`, outside the repository), about 28.3 and 27.7 min (read by ps at 51 of their 52 wall minutes as 27.4 and 26.3 min; 525805 and 528539 Newton iterations). The controls decoded -299.15 and -300.21 mV, against -299.18 and -300.25 mV at 0.2 ns |
+| slice sign-off (CI run of 9322fb1) | every corner | | 3478 s of wall time, 376 user and 1.4 system CPU minutes; the same six frame-length runs stopped at the same times as in the CI run of 3c1cb1d |
+| whole CI (CI run of 9322fb1, 8 cores, the final run) | all | | 3519 s of wall time (58.7 minutes), exit status 0, inside CI's 120 minutes; 384 user and 1.5 system CPU minutes in the steps it waited for, of them 32 s in `make test` |
 
 The frame CPU times are the ngspice processes' own, as each frame run prints them. In the CI run
 of 2b1560a 11 of the 13 frame-length runs went through on their first attempt; the ff_hot
